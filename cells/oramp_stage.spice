@@ -1,0 +1,43 @@
+* one static cts stage: in -> out, gate drive from next
+.subckt oramp_stage in out next plate VSS
+
+* transfer switch, in the pocket on in
+* 4 x 5 um: about 800 ohm at ss_cold, so r*c/2 is near 7 ns against a 20 ns phase;
+* a wider switch shares its nodes during the plate edges and returns charge
+xms in g out in sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xms_b in g out in sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xms_c in g out in sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xms_d in g out in sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* gate drive pair
+* mn must pull the switch gate to in within the plate overlap, once out is a threshold above in
+xmn g out in in sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* mp has the whole phase to raise the gate, and a weak one fights mn less
+xmp g out next next sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* start-up diode, carries the first charge before next has risen
+xd in in out in sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* pocket: deep n-well on in against the substrate, about 24 x 30 um
+xdnw VSS in sky130_fd_pr__model__parasitic__diode_ps2dn area=720 perim=108
+
+* flying capacitor, 11 units of 30 x 30 um (about 20 pf)
+xc1 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc3 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc4 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc5 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc6 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc7 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc8 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc9 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc10 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc11 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wire and plate estimates until the stage is drawn
+* top plate and node wiring 0.4 pf, bottom plate (metal3 over field) 0.35 pf
+cwire out VSS 0.4p
+cplate plate VSS 0.35p
+* gate wire and the n-well of mp (on next, 0.05 pf) are lumped here and in cwire
+cgate g VSS 20f
+.ends oramp_stage

@@ -1,0 +1,152 @@
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _series(t, *signals):
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise MeasureError("time must be one row of at least two points")
+    arrays = [t]
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != t.shape:
+            raise MeasureError(f"a signal has shape {signal.shape} against {t.shape} for time")
+        arrays.append(signal)
+    if not all(np.isfinite(array).all() for array in arrays):
+        raise MeasureError("a signal holds nan or inf")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return arrays
+
+
+def _span(t, v, t0, t1):
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0:.6e} to {t1:.6e} s is not inside the record ({t[0]:.6e} to {t[-1]:.6e} s)")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return times, values
+
+
+def _crossings(t, v, level, upward):
+    before, after = (v[:-1], v[1:]) if upward else (-v[:-1], -v[1:])
+    mark = level if upward else -level
+    index = np.flatnonzero((before < mark) & (after >= mark))
+    fraction = (mark - before[index]) / (after[index] - before[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def rising_edges(t, v, level):
+    """Times at which v crosses level upward, interpolated between samples."""
+    t, v = _series(t, v)
+    return _crossings(t, v, level, upward=True)
+
+
+def falling_edges(t, v, level):
+    """Times at which v crosses level downward, interpolated between samples."""
+    t, v = _series(t, v)
+    return _crossings(t, v, level, upward=False)
+
+
+def firing_window(t, pl1, level, start=None, stop=None):
+    """First and last rise of the P1 plate inside [start, stop], so that the window holds whole firing cycles."""
+    t, pl1 = _series(t, pl1)
+    start = t[0] if start is None else start
+    stop = t[-1] if stop is None else stop
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"firing window {start:.6e} to {stop:.6e} s is not inside the record ({t[0]:.6e} to {t[-1]:.6e} s)")
+    edges = rising_edges(t, pl1, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} firings between {start:.6e} and {stop:.6e} s, at least two are needed")
+    return float(edges[0]), float(edges[-1])
+
+
+def time_mean(t, v, t0, t1):
+    """(1 / (t1 - t0)) * integral of v dt over [t0, t1], trapezoidal."""
+    t, v = _series(t, v)
+    times, values = _span(t, v, t0, t1)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (t1 - t0))
+
+
+def ripple_pp(t, v, t0, t1):
+    """max(v) - min(v) over [t0, t1]."""
+    t, v = _series(t, v)
+    _, values = _span(t, v, t0, t1)
+    return float(values.max() - values.min())
+
+
+def settle_time(t, v, t_start, final, tolerance):
+    """Time from t_start after which v stays within final * (1 +- tolerance) to the end of the record."""
+    t, v = _series(t, v)
+    if tolerance <= 0:
+        raise MeasureError("the settling tolerance must be positive")
+    low, high = sorted((final * (1 - tolerance), final * (1 + tolerance)))
+    times, values = _span(t, v, t_start, t[-1])
+
+    inside = (values >= low) & (values <= high)
+    if not inside[-1]:
+        raise MeasureError(f"the signal ends at {values[-1]:.6g}, outside {low:.6g} to {high:.6g}, so it never settles")
+    outside = np.flatnonzero(~inside)
+    if outside.size == 0:
+        return 0.0
+
+    last = outside[-1]
+    edge = high if values[last] > high else low
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - t_start)
+
+
+def firing_steps(t, vout, pl1, level, settle):
+    """For each P1 rise: the highest vout within settle seconds after it, less vout at the rise."""
+    t, vout, pl1 = _series(t, vout, pl1)
+    if settle <= 0:
+        raise MeasureError("the settling interval must be positive")
+    edges = rising_edges(t, pl1, level)
+    edges = edges[edges + settle <= t[-1]]
+    if edges.size == 0:
+        raise MeasureError("no firing with its settling interval inside the record")
+    steps = []
+    for edge in edges:
+        _, values = _span(t, vout, edge, edge + settle)
+        steps.append(values.max() - values[0])
+    return np.array(steps)
+
+
+def efficiency(t, vout, iout, vdd, idd, t0, t1):
+    """mean(vout * iout) / mean(vdd * idd) over [t0, t1], as a fraction."""
+    t, vout, iout, vdd, idd = _series(t, vout, iout, vdd, idd)
+    supplied = time_mean(t, vdd * idd, t0, t1)
+    if supplied <= 0:
+        raise MeasureError(f"the supply delivers {supplied:.6g} W, so no efficiency can be taken")
+    return time_mean(t, vout * iout, t0, t1) / supplied
+
+
+def trip_offset(t, fb, fire, vref, threshold):
+    """Mean FB at the trips of a ramp up (FIRE falls) and a ramp down (FIRE rises), less vref."""
+    t, fb, fire = _series(t, fb, fire)
+    peak = int(np.argmax(fb))
+    if peak == 0 or peak == t.size - 1:
+        raise MeasureError("FB does not ramp up and then down")
+
+    up = falling_edges(t[: peak + 1], fire[: peak + 1], threshold)
+    down = rising_edges(t[peak:], fire[peak:], threshold)
+    if up.size == 0:
+        raise MeasureError("FIRE never falls while FB rises")
+    if down.size == 0:
+        raise MeasureError("FIRE never rises while FB falls")
+    return float((np.interp(up[0], t, fb) + np.interp(down[0], t, fb)) / 2 - vref)
+
+
+def worst_deviation(values, reference):
+    """The largest deviation from reference, sign kept, and the index of its value."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError("no values to compare")
+    if not np.isfinite(values).all() or not np.isfinite(reference):
+        raise MeasureError("a value holds nan or inf")
+    index = int(np.argmax(np.abs(values - reference)))
+    return float(values[index] - reference), index

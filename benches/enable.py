@@ -1,0 +1,69 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from oramp.measure import MeasureError, firing_window, rising_edges, settle_time, time_mean, worst_deviation
+from oramp.records import RecordError, read_record
+
+TARGET = 4.5
+TOLERANCE = 0.02
+FAST_SPAN = 10e-6
+SLOW_SKIP = 15e-6
+EN_SLACK = 0.1e-6
+
+
+def figures(folder, en_time, slow_time, vdd):
+    record = read_record(folder / "enable.txt", ["vout", "pl1", "en"])
+    t, vout, pl1 = record["time"], record["vout"], record["pl1"]
+
+    # the deck and this script must agree on the enable instant
+    rises = rising_edges(t, record["en"], vdd / 2)
+    if rises.size == 0:
+        raise MeasureError("EN never rises")
+    if abs(rises[0] - en_time) > EN_SLACK:
+        raise MeasureError(f"EN rises at {rises[0] * 1e6:.4f} us, not near {en_time * 1e6:.4f} us")
+    en_rise = rises[0]
+
+    # fast phase
+    if slow_time > t[-1]:
+        raise MeasureError(f"the record ends at {t[-1] * 1e6:.4f} us, before the slow phase at {slow_time * 1e6:.4f} us")
+    t0, t1 = firing_window(t, pl1, vdd / 2, start=slow_time - FAST_SPAN, stop=slow_time)
+    vout_fast = time_mean(t, vout, t0, t1)
+    fast = t <= slow_time
+    settle = settle_time(t[fast], vout[fast], en_rise, vout_fast, TOLERANCE)
+
+    # slow phase
+    t0, t1 = firing_window(t, pl1, vdd / 2, start=slow_time + SLOW_SKIP)
+    vout_slow = time_mean(t, vout, t0, t1)
+
+    worst, _ = worst_deviation([vout_fast, vout_slow], TARGET)
+    return {
+        "settle_us": settle * 1e6,
+        "vout_fast": vout_fast,
+        "vout_slow": vout_slow,
+        "worst_error_mv": abs(worst) * 1e3,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Settling time and mean output in both speeds of an enable record.")
+    parser.add_argument("--en-us", type=float, default=1.0125, help="time at which EN rises")
+    parser.add_argument("--slow-us", type=float, default=35.0125, help="time at which the fast phase ends")
+    arguments = parser.parse_args()
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        results = figures(folder, arguments.en_us * 1e-6, arguments.slow_us * 1e-6, vdd)
+    except KeyError as error:
+        sys.exit(f"enable: the environment variable {error} is not set")
+    except (RecordError, MeasureError, ValueError) as error:
+        sys.exit(f"enable: {error}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,54 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from oramp.measure import MeasureError, efficiency, firing_steps, firing_window, rising_edges, ripple_pp, time_mean
+from oramp.records import RecordError, read_record
+
+STEP_SETTLE = 25e-9
+
+
+def figures(folder, skip, vdd):
+    record = read_record(folder / "regulation.txt", ["vout", "pl1", "idd", "iload", "vdd"])
+    t, vout, pl1 = record["time"], record["vout"], record["pl1"]
+    t0, t1 = firing_window(t, pl1, vdd / 2, start=t[0] + skip)
+
+    # take vout at a tenth of the P1 rise, before the plate has moved any charge
+    first = max(int(np.searchsorted(t, t0)) - 1, 0)
+    steps = firing_steps(t[first:], vout[first:], pl1[first:], 0.1 * vdd, STEP_SETTLE)
+
+    edges = rising_edges(t, pl1, vdd / 2)
+    return {
+        "vout_mean": time_mean(t, vout, t0, t1),
+        "ripple_mv": ripple_pp(t, vout, t0, t1) * 1e3,
+        "idd_ua": time_mean(t, record["idd"], t0, t1) * 1e6,
+        "efficiency_pct": efficiency(t, vout, record["iload"], record["vdd"], record["idd"], t0, t1) * 100,
+        "step_mv": float(np.median(steps)) * 1e3,
+        "firings": int(np.count_nonzero((edges >= t0) & (edges <= t1))),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Mean, ripple, supply current, efficiency and step of a regulation record.")
+    parser.add_argument("--skip-us", type=float, default=2.0, help="settling time left out, unless ORAMP_SKIP_US is set")
+    arguments = parser.parse_args()
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        skip = float(os.environ.get("ORAMP_SKIP_US", arguments.skip_us)) * 1e-6
+        results = figures(folder, skip, vdd)
+    except KeyError as error:
+        sys.exit(f"regulation: the environment variable {error} is not set")
+    except (RecordError, MeasureError, ValueError) as error:
+        sys.exit(f"regulation: {error}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,20 @@
+oramp regulation at 4 uA and 2.5 MHz
+.param rl=1.125meg en_at=0.2125u slow_at=100 slow0={vdd}
+.include oramp_frame.inc
+* start near regulation, pump nodes at their rest levels
+.ic v(vout)=4.5 v(xdut.fb)=1.2 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)=4.1 v(xdut.xpump.n3)=4.1 v(xdut.xpump.nb)=5.5
+.control
+set num_threads=1
+option numdgt=12
+save v(vout) v(xdut.pl1) v(vdd) i(vsup)
+tran 0.5n 60u
+let pl1 = v(xdut.pl1)
+let idd = -i(vsup)
+let iload = v(vout)/1.125meg
+let vout = v(vout)
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata regulation.txt vout pl1 idd iload vdd
+.endc
+.end

@@ -1,0 +1,48 @@
+CORNER ?= tt
+SIGNOFF = signoff sim signoff/oramp.toml
+RUNS = build/signoff/oramp.sim
+
+.PHONY: all rtl passives test main enable regulation_fast regulation_slow supply_ripple \
+	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge signoff ci clean
+
+all: rtl test
+
+rtl: build/rtl/oramp_speed.vvp
+
+build/rtl/oramp_speed.vvp: rtl/oramp_speed.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+passives:
+	python3 cells/gen_passives.py
+
+test:
+	python3 -m pytest -q tests
+
+# start-up from enable at tt, with its plot
+main: rtl
+	$(SIGNOFF) enable --corner tt
+	python3 oramp/plot.py $(RUNS).enable/spec/enable/tt/enable.txt doc/enable_tt.png
+
+enable regulation_fast regulation_slow supply_ripple comparator_offset comparator_tran clkgen speed: rtl
+	$(SIGNOFF) $@ --corner $(CORNER)
+
+# each switch's gate drive in both phases and the open-circuit output, ss_cold
+gate_drive:
+	$(SIGNOFF) pump_open --corner ss_cold
+
+# charge each switch returns per firing, over a sweep of the plate gap, ss_cold
+reverse_charge:
+	for gap in -1n -0.5n -0.3n 0 0.3n 0.5n 1n; do \
+	  echo "gap $$gap"; \
+	  $(SIGNOFF) pump_reverse --corner ss_cold --at gap=$$gap | head -1; \
+	done
+
+signoff: rtl
+	signoff run signoff/oramp.toml
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

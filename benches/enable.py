@@ -1,12 +1,12 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oramp.measure import MeasureError, firing_window, rising_edges, settle_time, time_mean, worst_deviation
-from oramp.records import RecordError, read_record
+from oramp.post import run_post
+from oramp.records import read_record
 
 TARGET = 4.5
 TOLERANCE = 0.02
@@ -53,16 +53,7 @@ def main():
     parser.add_argument("--en-us", type=float, default=1.0125, help="time at which EN rises")
     parser.add_argument("--slow-us", type=float, default=35.0125, help="time at which the fast phase ends")
     arguments = parser.parse_args()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        results = figures(folder, arguments.en_us * 1e-6, arguments.slow_us * 1e-6, vdd)
-    except KeyError as error:
-        sys.exit(f"enable: the environment variable {error} is not set")
-    except (RecordError, MeasureError, ValueError) as error:
-        sys.exit(f"enable: {error}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    run_post("enable", lambda folder, vdd: figures(folder, arguments.en_us * 1e-6, arguments.slow_us * 1e-6, vdd))
 
 
 if __name__ == "__main__":

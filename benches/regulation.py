@@ -7,8 +7,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from oramp.measure import MeasureError, efficiency, firing_steps, firing_window, rising_edges, ripple_pp, time_mean
-from oramp.records import RecordError, read_record
+from oramp.measure import efficiency, firing_steps, firing_window, rising_edges, ripple_pp, time_mean
+from oramp.post import run_post
+from oramp.records import read_record
 
 STEP_SETTLE = 25e-9
 
@@ -37,17 +38,12 @@ def main():
     parser = argparse.ArgumentParser(description="Mean, ripple, supply current, efficiency and step of a regulation record.")
     parser.add_argument("--skip-us", type=float, default=2.0, help="settling time left out, unless ORAMP_SKIP_US is set")
     arguments = parser.parse_args()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+
+    def compute(folder, vdd):
         skip = float(os.environ.get("ORAMP_SKIP_US", arguments.skip_us)) * 1e-6
-        results = figures(folder, skip, vdd)
-    except KeyError as error:
-        sys.exit(f"regulation: the environment variable {error} is not set")
-    except (RecordError, MeasureError, ValueError) as error:
-        sys.exit(f"regulation: {error}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+        return figures(folder, skip, vdd)
+
+    run_post("regulation", compute)
 
 
 if __name__ == "__main__":

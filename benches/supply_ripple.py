@@ -1,12 +1,12 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oramp.measure import MeasureError, firing_window, time_mean, worst_deviation
-from oramp.records import RecordError, read_record
+from oramp.post import run_post
+from oramp.records import read_record
 
 
 def mean_output(record, start, stop, vdd):
@@ -33,16 +33,7 @@ def main():
     parser.add_argument("--window-us", type=float, default=15.0, help="length of each case: clean, strobe edge, p1 edge")
     parser.add_argument("--skip-us", type=float, default=2.0, help="settling time left out of each window")
     arguments = parser.parse_args()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        results = figures(folder, arguments.window_us * 1e-6, arguments.skip_us * 1e-6, vdd)
-    except KeyError as error:
-        sys.exit(f"supply_ripple: the environment variable {error} is not set")
-    except (RecordError, MeasureError, ValueError) as error:
-        sys.exit(f"supply_ripple: {error}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    run_post("supply_ripple", lambda folder, vdd: figures(folder, arguments.window_us * 1e-6, arguments.skip_us * 1e-6, vdd))
 
 
 if __name__ == "__main__":

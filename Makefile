@@ -3,7 +3,7 @@ SIGNOFF = signoff sim signoff/oramp.toml
 RUNS = build/signoff/oramp.sim
 
 .PHONY: all rtl passives test main enable regulation_fast regulation_slow supply_ripple \
-	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge signoff ci clean
+	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge node_margin signoff ci clean
 
 all: rtl test
 
@@ -37,6 +37,15 @@ reverse_charge:
 	  echo "gap $$gap"; \
 	  $(SIGNOFF) pump_reverse --corner ss_cold --at gap=$$gap | head -1; \
 	done
+
+# the loaded pump at ss_cold with 2.5 pF more on each pump node than the wire
+# estimate, as a drawn pump might add: run on a copy in build/margin
+node_margin:
+	rm -rf build/margin && mkdir -p build/margin
+	git ls-files | tar cf - -T - | tar xf - -C build/margin
+	sed -i 's/^cwire out VSS 0.4p/cwire out VSS 2.9p/' build/margin/cells/oramp_stage.spice
+	grep -q '^cwire out VSS 2.9p' build/margin/cells/oramp_stage.spice
+	cd build/margin && $(MAKE) -s rtl passives && $(SIGNOFF) pump_reverse --corner ss_cold | head -1
 
 signoff: rtl
 	signoff run signoff/oramp.toml

@@ -103,4 +103,12 @@ them; none comes from an extracted layout, because no block is drawn yet.
        extracted in the same run, at every corner, and fail if it is missing.
      - Not built yet: the pump is not drawn. Until it is, vout_fast,
        vout_slow and ripple are met on the schematic only, and the extracted
-       pump stands in the pending list.
+       pump stands in the pending list. The case holds on the schematic:
+       ``make node_margin`` (pump_reverse at ss_cold on a copy whose wire
+       estimate on n1, n2 and n3 is 2.9 pF instead of 0.4 pF) gives a loaded
+       output of 4.27 V at 40 uA against 4.65 V with the estimate as it
+       stands (pump_reverse at ss_cold). regulation_fast at ss_cold on the
+       same copy gave a mean of 4.354 V (4.345 V over its last 5 us) with a
+       firing in each of the 460 measured cycles, so the loop no longer
+       skips and the efficiency falls to 16 %. The drawn pump must keep each node's
+       added capacitance well under 2.5 pF, or the stages must grow.

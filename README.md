@@ -63,13 +63,14 @@ CPU time of one run (user time of `signoff sim` with one ngspice thread):
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | enable | 9 min 55 s | 10 min 13 s | 8 min 45 s |
-| regulation_fast | 3 min 30 s | 3 min 59 s | 3 min 4 s |
-| regulation_slow | 6 min 43 s | 6 min 49 s | 6 min 43 s |
+| regulation_fast | 3 min 6 s | 3 min 59 s | 3 min 4 s |
+| regulation_slow | 7 min 49 s | 6 min 49 s | 6 min 43 s |
 | supply_ripple | 5 min 57 s | 7 min 37 s | 5 min 44 s |
 | comparator_offset | about 12.5 s a sample | | |
 
-The tt runs of regulation_fast and regulation_slow were timed before the clock
-generator's plate gap was shortened; the others with the circuit as it stands.
+The tt runs of regulation_fast and regulation_slow were timed alone with
+/usr/bin/time, while up to four other ngspice runs shared the 8 cores; the
+others come from earlier runs of the same circuit.
 
 The sign-off command `signoff` is a tool that this project needs; it is
 installed on the project's machines and is not part of this repository. Its
@@ -95,7 +96,9 @@ pending list. On 8 cores the run above took 17 min 13 s of wall time and
 
 Other targets run one bench at one corner (`make regulation_fast
 CORNER=ss_cold`), the switch gate-drive run at ss_cold (`make gate_drive`) and
-the reverse-charge sweep of the plate gap at ss_cold (`make reverse_charge`).
+the reverse-charge sweep of the plate gap at ss_cold (`make reverse_charge`)
+and the loaded pump at ss_cold with 2.5 pF more on each pump node, run on a
+copy in build/margin (`make node_margin`).
 
 ## Blocks
 

@@ -38,7 +38,7 @@ reverse_charge:
 	  $(SIGNOFF) pump_reverse --corner ss_cold --at gap=$$gap | head -1; \
 	done
 
-# the loaded pump at ss_cold with 2.5 pF more on each pump node than the wire
+# the loaded pump at ss_cold with 2.5 pF more on n1, n2 and n3 than the wire
 # estimate, as a drawn pump might add: run on a copy in build/margin
 node_margin:
 	rm -rf build/margin && mkdir -p build/margin

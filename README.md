@@ -97,7 +97,7 @@ pending list. On 8 cores the run above took 17 min 56 s of wall time and
 Other targets run one bench at one corner (`make regulation_fast
 CORNER=ss_cold`), the switch gate-drive run at ss_cold (`make gate_drive`) and
 the reverse-charge sweep of the plate gap at ss_cold (`make reverse_charge`)
-and the loaded pump at ss_cold with 2.5 pF more on each pump node, run on a
+and the loaded pump at ss_cold with 2.5 pF more on n1, n2 and n3, run on a
 copy in build/margin (`make node_margin`).
 
 ## Blocks

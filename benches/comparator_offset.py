@@ -2,37 +2,30 @@ import os
 import sys
 from pathlib import Path
 
-# python puts benches/ on the path, not the project root, so the root is added for oramp
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from oramp.measure import MeasureError, trip_offset  # noqa: E402
-from oramp.records import RecordError, read_record  # noqa: E402
+from oramp.measure import trip_offset
+from oramp.post import run_post
+from oramp.records import read_record
 
 
-def corner_value(name):
-    text = os.environ.get(name)
-    if not text:
-        sys.exit(f"comparator_offset: {name} is not set")
-    try:
-        return float(text)
-    except ValueError:
-        sys.exit(f"comparator_offset: {name} is {text!r}, not a number")
+def figures(folder, vref, vdd):
+    record = read_record(folder / "offset.txt", ["fb", "fire"])
+    return {"offset_mv": trip_offset(record["time"], record["fb"], record["fire"], vref, vdd / 2) * 1e3}
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("comparator_offset: SIGNOFF_DIR is not set")
-    vref = corner_value("SIGNOFF_VREF")
-    vdd = corner_value("SIGNOFF_VDD")
+    def compute(folder, vdd):
+        text = os.environ.get("SIGNOFF_VREF")
+        if not text:
+            raise ValueError("the environment variable 'SIGNOFF_VREF' is not set")
+        try:
+            vref = float(text)
+        except ValueError:
+            raise ValueError(f"SIGNOFF_VREF is {text!r}, not a number") from None
+        return figures(folder, vref, vdd)
 
-    try:
-        record = read_record(Path(folder) / "offset.txt", ["fb", "fire"])
-        offset = trip_offset(record["time"], record["fb"], record["fire"], vref, vdd / 2)
-    except (RecordError, MeasureError) as error:
-        sys.exit(f"comparator_offset: {error}")
-
-    print(f"offset_mv = {offset * 1e3:.4f}")
+    run_post("comparator_offset", compute)
 
 
 if __name__ == "__main__":

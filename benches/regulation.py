@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -36,14 +35,9 @@ def figures(folder, skip, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description="Mean, ripple, supply current, efficiency and step of a regulation record.")
-    parser.add_argument("--skip-us", type=float, default=2.0, help="settling time left out, unless ORAMP_SKIP_US is set")
+    parser.add_argument("--skip-us", type=float, default=2.0, help="settling time left out")
     arguments = parser.parse_args()
-
-    def compute(folder, vdd):
-        skip = float(os.environ.get("ORAMP_SKIP_US", arguments.skip_us)) * 1e-6
-        return figures(folder, skip, vdd)
-
-    run_post("regulation", compute)
+    run_post("regulation", lambda folder, vdd: figures(folder, arguments.skip_us * 1e-6, vdd))
 
 
 if __name__ == "__main__":

@@ -311,8 +311,7 @@ def test_worst_deviation_needs_values():
 # post scripts
 
 def run_post(script, folder, *arguments, environment=None):
-    env = {key: value for key, value in os.environ.items() if key != "ORAMP_SKIP_US"}
-    env |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)} | (environment or {})
+    env = dict(os.environ) | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)} | (environment or {})
     done = subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
     figures = {}
@@ -352,9 +351,9 @@ def test_regulation_script(tmp_path):
     assert figures["firings"] == 49
 
 
-def test_regulation_skip_from_environment(tmp_path):
+def test_regulation_skip(tmp_path):
     regulation_record(tmp_path)
-    done, figures = run_post("regulation.py", tmp_path, "--skip-us", "0.5", environment={"ORAMP_SKIP_US": "1"})
+    done, figures = run_post("regulation.py", tmp_path, "--skip-us", "1")
     assert done.returncode == 0, done.stderr
     assert figures["firings"] == 39
 
@@ -456,7 +455,7 @@ def test_scripts_fail_on_bad_records(tmp_path, script, record):
 
 def test_scripts_need_the_run_folder(tmp_path):
     regulation_record(tmp_path)
-    env = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "ORAMP_SKIP_US")}
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "regulation.py")], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
@@ -495,3 +494,11 @@ def test_comparator_offset_script_fails_on_bad_records(tmp_path):
     offset_record(tmp_path, 1.3, 1.3)
     done, figures = run_post("comparator_offset.py", tmp_path, environment={"SIGNOFF_VREF": "1.2"})
     assert done.returncode != 0 and figures == {}
+
+
+@pytest.mark.parametrize("vref, reason", [("", "not set"), ("1.2V", "not a number")])
+def test_comparator_offset_script_needs_vref(tmp_path, vref, reason):
+    offset_record(tmp_path, 1.203, 1.199)
+    done, figures = run_post("comparator_offset.py", tmp_path, environment={"SIGNOFF_VREF": vref})
+    assert done.returncode != 0 and figures == {}
+    assert "SIGNOFF_VREF" in done.stderr and reason in done.stderr

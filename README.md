@@ -30,7 +30,7 @@ schematic pump only. The runs are `signoff sim signoff/oramp.toml BENCH
 --corner CORNER`, each named in the table.
 
 Figures from `signoff run signoff/oramp.toml` in a run of .ci/run on a clean clone of
-commit 7b601be, schematic netlists at every corner (tt: tt, 1.8 V,
+commit 264769f, schematic netlists at every corner (tt: tt, 1.8 V,
 27 C; ss_cold: ss, 1.62 V, -40 C, res and cap low; ff_hot: ff, 1.98 V, 105 C,
 res and cap high).
 
@@ -91,8 +91,8 @@ The tests:
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it
 installs its packages, builds the RTL and the generated netlists, runs the
 tests, runs `signoff run` on each configuration in `signoff/` and prints the
-pending list. On 8 cores the run above took 19 min 19 s of wall time and
-111 min of CPU time (user and system, /usr/bin/time).
+pending list. On 8 cores the run above took 21 min 35 s of wall time and
+127 min of CPU time (user and system, /usr/bin/time).
 
 Other targets run one bench at one corner (`make regulation_fast
 CORNER=ss_cold`), the switch gate-drive run at ss_cold (`make gate_drive`) and

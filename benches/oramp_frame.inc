@@ -25,5 +25,6 @@ rslow slow_src slow 1k
 rauto auto 0 1k
 rload vout 0 {rl}
 xdut vdd 0 vout clk vref en slow auto mode oramp
+.include ../cells/oramp.spice
 .include speed_logic.inc
 

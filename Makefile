@@ -3,7 +3,7 @@ SIGNOFF = signoff sim signoff/oramp.toml
 RUNS = build/signoff/oramp.sim
 
 .PHONY: all rtl passives test main enable regulation_fast regulation_slow supply_ripple \
-	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge node_margin signoff ci clean
+	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge node_margin node_sweep signoff ci clean
 
 all: rtl test
 
@@ -46,6 +46,27 @@ node_margin:
 	sed -i 's/^cwire out VSS 0.4p/cwire out VSS 2.9p/' build/margin/cells/oramp_stage.spice
 	grep -q '^cwire out VSS 2.9p' build/margin/cells/oramp_stage.spice
 	cd build/margin && $(MAKE) -s rtl passives && $(SIGNOFF) pump_reverse --corner ss_cold | head -1
+
+# regulation_fast at ss_cold with 0 to 2.5 pF more on each of n1, n2 and n3, one copy and
+# one ngspice run for each step, all six at once
+SWEEP_PF = 0 0.5 1.0 1.5 2.0 2.5
+node_sweep:
+	rm -rf build/sweep && mkdir -p build/sweep
+	for added in $(SWEEP_PF); do \
+	  copy=build/sweep/c$$added; mkdir -p $$copy; \
+	  git ls-files | tar cf - -T - | tar xf - -C $$copy; \
+	  total=$$(python3 -c "print(round(0.4 + $$added, 3))"); \
+	  sed -i "s/^cwire out VSS 0.4p/cwire out VSS $${total}p/" $$copy/cells/oramp_stage.spice; \
+	  grep -q "^cwire out VSS $${total}p" $$copy/cells/oramp_stage.spice; \
+	  (cd $$copy && $(MAKE) -s rtl passives >/dev/null && \
+	   $(SIGNOFF) regulation_fast --corner ss_cold > ../c$$added.log 2>&1) & \
+	done; wait
+	@echo "| added pF | mean V | ripple mV | firing density | efficiency % |"
+	@for added in $(SWEEP_PF); do \
+	  line=$$(grep '^regulation_fast ss_cold:' build/sweep/c$$added.log) || { echo "no figures for $$added pF"; exit 1; }; \
+	  echo "$$line" | tr ',' '\n' | sed 's/.*: //; s/^ *//' | \
+	    awk -F= -v added=$$added '{v[$$1]=$$2} END {printf "| %s | %s | %s | %s | %s |\n", added, v["vout_mean"], v["ripple_mv"], v["firing_density"], v["efficiency_pct"]}'; \
+	done
 
 signoff: rtl
 	signoff run signoff/oramp.toml

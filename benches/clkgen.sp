@@ -123,6 +123,10 @@ foreach k 4 5 7 10 11 19
   let plate_fall_min_ns = (plate_fall_min_ns+emin-abs(plate_fall_min_ns-emin))/2
 end
 
+* overlap with both plates of a pair high, shortest and longest over both edges
+let overlap_min_ns = (gap_rise_ns+gap_fall_ns-abs(gap_rise_ns-gap_fall_ns))/2
+let overlap_max_ns = (gap_rise_max_ns+gap_fall_max_ns+abs(gap_rise_max_ns-gap_fall_max_ns))/2
+
 * both plates of a pair below half supply
 let below = ((v(pl1) lt half) or (v(pl3) lt half)) and ((v(pl2) lt half) or (v(plb) lt half))
 meas tran both_low integ below from=100n to=1100n
@@ -165,7 +169,7 @@ let driver_overhead_pct = 100*q_driver/q_plates
 
 echo "figures"
 print wrong_fires missed_fires
-print gap_rise_ns gap_rise_max_ns gap_fall_ns gap_fall_max_ns both_low_ns
+print gap_rise_ns gap_rise_max_ns gap_fall_ns gap_fall_max_ns overlap_min_ns overlap_max_ns both_low_ns
 print plate_rise_ns plate_rise_min_ns plate_fall_ns plate_fall_min_ns plb_rise_ns plb_fall_ns
 print strobe_delay_ns strobe_delay_fire_ns strobe_fall_delay_ns strobe_fall_delay_fire_ns strobe_rise_ns strobe_fall_ns
 print idd_idle_ua plate_charge_pc driver_overhead_pct

@@ -6,14 +6,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from oramp.measure import efficiency, firing_steps, firing_window, rising_edges, ripple_pp, time_mean
+from oramp.measure import efficiency, firing_density, firing_steps, firing_window, rising_edges, ripple_pp, time_mean
 from oramp.post import run_post
 from oramp.records import read_record
 
 STEP_SETTLE = 25e-9
 
 
-def figures(folder, skip, vdd):
+def figures(folder, skip, period, vdd):
     record = read_record(folder / "regulation.txt", ["vout", "pl1", "idd", "iload", "vdd"])
     t, vout, pl1 = record["time"], record["vout"], record["pl1"]
     t0, t1 = firing_window(t, pl1, vdd / 2, start=t[0] + skip)
@@ -30,14 +30,16 @@ def figures(folder, skip, vdd):
         "efficiency_pct": efficiency(t, vout, record["iload"], record["vdd"], record["idd"], t0, t1) * 100,
         "step_mv": float(np.median(steps)) * 1e3,
         "firings": int(np.count_nonzero((edges >= t0) & (edges <= t1))),
+        "firing_density": firing_density(edges, t0, t1, period),
     }
 
 
 def main():
     parser = argparse.ArgumentParser(description="Mean, ripple, supply current, efficiency and step of a regulation record.")
     parser.add_argument("--skip-us", type=float, default=2.0, help="settling time left out")
+    parser.add_argument("--clock-ns", type=float, default=50.0, help="clock period")
     arguments = parser.parse_args()
-    run_post("regulation", lambda folder, vdd: figures(folder, arguments.skip_us * 1e-6, vdd))
+    run_post("regulation", lambda folder, vdd: figures(folder, arguments.skip_us * 1e-6, arguments.clock_ns * 1e-9, vdd))
 
 
 if __name__ == "__main__":

@@ -65,6 +65,22 @@ def firing_window(t, pl1, level, start=None, stop=None):
     return float(edges[0]), float(edges[-1])
 
 
+def firing_density(edges, t0, t1, period):
+    """Firings per clock cycle over the whole cycles from t0 to t1, counting edges in [t0, t1)."""
+    edges = np.asarray(edges, dtype=float)
+    if period <= 0:
+        raise MeasureError("the clock period must be positive")
+    if not np.isfinite(edges).all():
+        raise MeasureError("an edge time holds nan or inf")
+    cycles = (t1 - t0) / period
+    whole = round(cycles)
+
+    # first and last firing both follow a clock rise, so the window spans whole cycles to within jitter
+    if whole < 1 or abs(cycles - whole) > 0.1:
+        raise MeasureError(f"the window spans {cycles:.3f} clock cycles, not a whole number")
+    return int(np.count_nonzero((edges >= t0) & (edges < t1))) / whole
+
+
 def time_mean(t, v, t0, t1):
     """(1 / (t1 - t0)) * integral of v dt over [t0, t1], trapezoidal."""
     t, v = _series(t, v)

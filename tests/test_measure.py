@@ -11,6 +11,7 @@ from oramp.measure import (
     MeasureError,
     efficiency,
     falling_edges,
+    firing_density,
     firing_steps,
     firing_window,
     rising_edges,
@@ -109,6 +110,36 @@ def test_firing_window_outside_record():
     t = grid(10 * PERIOD, range(10))
     with pytest.raises(MeasureError, match="not inside"):
         firing_window(t, plate(t, range(10)), VDD / 2, start=1e-6)
+
+
+@pytest.mark.parametrize("slots, density", [
+    (range(20), 1.0),
+    (range(0, 20, 2), 0.5),
+    ([0, 1, 2, 7, 19], 4 / 19),
+    ([0, 19], 1 / 19),
+])
+def test_firing_density(slots, density):
+    t = grid(20 * PERIOD, slots)
+    edges = rising_edges(t, plate(t, slots), VDD / 2)
+    assert firing_density(edges, edges[0], edges[-1], PERIOD) == pytest.approx(density)
+
+
+def test_firing_density_counts_the_window_only():
+    edges = (np.arange(20) * PERIOD) + P1_DELAY
+    assert firing_density(edges, edges[5], edges[15], PERIOD) == pytest.approx(1.0)
+    assert firing_density(edges, edges[5], edges[15], 2 * PERIOD) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("t1, period", [(3.5 * PERIOD, PERIOD), (0.5 * PERIOD, PERIOD), (3 * PERIOD, 0.0),
+                                        (3 * PERIOD, -PERIOD)])
+def test_firing_density_needs_whole_cycles(t1, period):
+    with pytest.raises(MeasureError):
+        firing_density([0.0, PERIOD], 0.0, t1, period)
+
+
+def test_firing_density_rejects_nan():
+    with pytest.raises(MeasureError, match="nan"):
+        firing_density([0.0, np.nan], 0.0, 2 * PERIOD, PERIOD)
 
 
 # mean and ripple
@@ -349,6 +380,7 @@ def test_regulation_script(tmp_path):
     late = EDGE * 0.9 + STEP_RISE
     assert figures["step_mv"] == pytest.approx(step * (1 - late / PERIOD) * 1e3, abs=1e-3)
     assert figures["firings"] == 49
+    assert figures["firing_density"] == pytest.approx(1.0)
 
 
 def test_regulation_skip(tmp_path):

@@ -15,9 +15,10 @@ xmb n3 n3 nb n3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 xdnw VSS n3 sky130_fd_pr__model__parasitic__diode_ps2dn area=480 perim=88
 
 * boost capacitor, about 1 pf; it only drives the gate of the last switch
-* two mims in series, because nb stands 5.1 to 5.5 v above plateb and a mim is rated to 5.0 v
-xcb_top nb nbm sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xcb_bottom nbm plateb sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* two 30 um units in series (the generator's largest), because nb stands 5.1 to 5.5 v above plateb
+* and a mim is rated to 5.0 v
+xcb_top nb nbm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcb_bottom nbm plateb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire estimates until drawn
 cwire_nb nb VSS 0.1p

@@ -1,4 +1,5 @@
 * output device and gate boost for the last switch
+* drawn inside oramp_pump, so wire, pocket and plate parasitics come from its extraction
 .subckt oramp_pump_out n3 vout nb plateb VSS
 
 * output diode, pocket on n3 so that its body never sits above n3 (no well pumping out of cout)
@@ -11,18 +12,9 @@ xmd_d n3 n3 vout n3 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 p
 * nb charger, same pocket; it only tops up 1 pf each firing
 xmb n3 n3 nb n3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
-* pocket on n3, about 20 x 24 um
-xdnw VSS n3 sky130_fd_pr__model__parasitic__diode_ps2dn area=480 perim=88
-
 * boost capacitor, about 1 pf; it only drives the gate of the last switch
 * two 30 um units in series (the generator's largest), because nb stands 5.1 to 5.5 v above plateb
 * and a mim is rated to 5.0 v
 xcb_top nb nbm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcb_bottom nbm plateb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* wire estimates until drawn
-cwire_nb nb VSS 0.1p
-cwire_out vout VSS 0.2p
-cplate plateb VSS 0.04p
-cmid nbm VSS 0.04p
 .ends oramp_pump_out

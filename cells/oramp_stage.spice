@@ -1,4 +1,5 @@
 * one static cts stage: in -> out, gate drive from next
+* drawn inside oramp_pump, so wire, pocket and plate parasitics come from its extraction
 .subckt oramp_stage in out next plate VSS
 
 * transfer switch, in the pocket on in
@@ -18,9 +19,6 @@ xmp g out next next sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd
 * start-up diode, carries the first charge before next has risen
 xd in in out in sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
-* pocket: deep n-well on in against the substrate, about 24 x 30 um
-xdnw VSS in sky130_fd_pr__model__parasitic__diode_ps2dn area=720 perim=108
-
 * flying capacitor, 11 units of 30 x 30 um (about 20 pf)
 xc1 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -33,11 +31,4 @@ xc8 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc9 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc10 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc11 out plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* wire and plate estimates until the stage is drawn
-* top plate and node wiring 0.4 pf, bottom plate (metal3 over field) 0.35 pf
-cwire out VSS 0.4p
-cplate plate VSS 0.35p
-* gate wire and the n-well of mp (on next, 0.05 pf) are lumped here and in cwire
-cgate g VSS 20f
 .ends oramp_stage

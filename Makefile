@@ -76,3 +76,22 @@ ci:
 
 clean:
 	rm -rf build
+
+.PHONY: layout layout_png node_cap
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the drawn pump, from the kit's device generators; magic exits at the end of its input
+# even when the script stops on an error, so the written GDS is the test
+layout:
+	rm -f build/layout/oramp_pump.gds build/layout/oramp_pump.mag
+	$(MAGIC) layout/oramp_pump.tcl </dev/null
+	test -s build/layout/oramp_pump.gds && test -s build/layout/oramp_pump.mag
+
+layout_png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_pump.gds doc/oramp_pump_layout.png
+
+# parasitic capacitance of the pump nodes in the extracted pump
+node_cap: layout
+	signoff extract signoff/oramp_pump.toml oramp_pump
+	python3 oramp/node_cap.py build/extracted/oramp_pump.spice

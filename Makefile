@@ -94,4 +94,4 @@ layout_png: layout
 # parasitic capacitance of the pump nodes in the extracted pump
 node_cap: layout
 	signoff extract signoff/oramp_pump.toml oramp_pump
-	python3 oramp/node_cap.py build/extracted/oramp_pump.spice
+	python3 oramp/node_cap.py build/extracted/oramp_pump.spice --pockets build/layout/oramp_pump_pockets.txt

@@ -122,7 +122,7 @@ proc mos {cell x y columns gate ring} {
 # deep n-well pocket with its n-well ring and taps, all on one net
 proc pocket {x1 y1 x2 y2 net} {
     rect dnwell $x1 $y1 $x2 $y2
-    puts [format "pocket on %s: deep n-well %.1f um2" $net [expr {($x2 - $x1) * ($y2 - $y1)}]]
+    lappend ::pockets [format "%s %.2f" $net [expr {($x2 - $x1) * ($y2 - $y1)}]]
     frame nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}] 2.0
     frame mvnsd [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}] 0.6
     frame mvnsc [expr {$x1 + 0.415}] [expr {$y1 + 0.415}] [expr {$x2 - 0.415}] [expr {$y2 - 0.415}] 0.17
@@ -283,6 +283,11 @@ frame li 0.435 0.435 [expr {$width - 0.435}] [expr {$height - 0.435}] 0.33
 frame mcon 0.515 0.515 [expr {$width - 0.515}] [expr {$height - 0.515}] 0.17
 frame m1 0.3 0.3 [expr {$width - 0.3}] [expr {$height - 0.3}] 0.6
 pin VSS m1 0.3 0.3 [expr {$width - 0.3}] 0.9
+
+# deep n-well area of each pocket, for the node capacitance table
+set list [open oramp_pump_pockets.txt w]
+puts $list [join $pockets "\n"]
+close $list
 
 puts "oramp_pump: [format %.2f $width] x [format %.2f $height] um"
 cellname delete (UNNAMED)

@@ -1,0 +1,154 @@
+"""Parasitic capacitance on the pump nodes of an extracted netlist.
+
+Only C elements count: the kit's devices are X instances and carry their own
+capacitance. Magic lumps a pocket's deep n-well area capacitance into the
+node's capacitance to VSS, so the share of each pocket is worked out from its
+drawn area when the layout's pocket list is given.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# node, the node across its own capacitor, budget in farads
+NODES = (
+    ("n1", "PL1", 0.8e-12),
+    ("n2", "PL2", 0.8e-12),
+    ("n3", "PL3", 0.8e-12),
+    ("nb", "xo_nbm", 0.2e-12),
+)
+GROUND = "vss"
+
+# deep n-well area capacitance to the substrate in the kit's Magic extraction rules
+DNWELL_F_PER_UM2 = 120e-18
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)", re.IGNORECASE)
+SKIPPED = ("x", "r", "m", "d")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def spice_value(text):
+    match = VALUE.fullmatch(text.strip())
+    if not match:
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def read_capacitors(path):
+    """Return [(name, node, node, farads)] for every C element of a netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    lines = []
+    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+        line = raw.strip()
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{path}, line {number}: a continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        elif line and not line.startswith("*"):
+            lines.append((number, line))
+
+    capacitors = []
+    for number, line in lines:
+        fields = line.split()
+        first = fields[0].lower()
+        if first in (".subckt", ".ends", ".end"):
+            continue
+        if first[0] == "c":
+            if len(fields) != 4:
+                raise NetlistError(f"{path}, line {number}: a capacitor needs two nodes and a value: {line[:60]!r}")
+            try:
+                value = spice_value(fields[3])
+            except NetlistError as error:
+                raise NetlistError(f"{path}, line {number}: {error}") from None
+            capacitors.append((fields[0], fields[1].lower(), fields[2].lower(), value))
+        elif first[0] not in SKIPPED or len(fields) < 3:
+            raise NetlistError(f"{path}, line {number}: not a line of an extracted netlist: {line[:60]!r}")
+    if not capacitors:
+        raise NetlistError(f"{path}: no capacitors, so it holds no parasitics")
+    return capacitors
+
+
+def read_pockets(path):
+    """Return {node: deep n-well area in um2} from the layout's pocket list."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such pocket list")
+    pockets = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise NetlistError(f"{path}, line {number}: expected a node and an area, not {line[:60]!r}")
+        try:
+            area = float(fields[1])
+        except ValueError:
+            raise NetlistError(f"{path}, line {number}: {fields[1]!r} is not an area") from None
+        if not area > 0:
+            raise NetlistError(f"{path}, line {number}: an area must be positive")
+        pockets[fields[0].lower()] = area
+    if not pockets:
+        raise NetlistError(f"{path}: the pocket list is empty")
+    return pockets
+
+
+def node_load(capacitors, node, across):
+    """Split the capacitance on node into its part to VSS, to the node across its capacitor, and to the rest."""
+    node, across = node.lower(), across.lower()
+    load = {"total": 0.0, "ground": 0.0, "across": 0.0, "other": 0.0}
+    found = False
+    for _, a, b, value in capacitors:
+        if node not in (a, b) or a == b:
+            continue
+        found = True
+        other = b if a == node else a
+        part = "ground" if other == GROUND else "across" if other == across else "other"
+        load[part] += value
+        load["total"] += value
+    if not found:
+        raise NetlistError(f"no capacitor touches {node}, so the netlist is not the pump's")
+    return load
+
+
+def table(capacitors, pockets=None):
+    rows = [
+        "| node | total fF | to VSS fF | deep n-well fF | across its capacitor fF | to other nets fF | budget fF | total |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for node, across, budget in NODES:
+        load = node_load(capacitors, node, across)
+        if pockets is None:
+            well = "not given"
+        elif node in pockets:
+            well = f"{pockets[node] * DNWELL_F_PER_UM2 * 1e15:.1f}"
+        else:
+            well = "0"
+        verdict = "within" if load["total"] <= budget else "over"
+        rows.append(
+            f"| {node} | {load['total'] * 1e15:.1f} | {load['ground'] * 1e15:.1f} | {well} | "
+            f"{load['across'] * 1e15:.1f} | {load['other'] * 1e15:.1f} | {budget * 1e15:.0f} | {verdict} |"
+        )
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("netlist")
+    parser.add_argument("--pockets", help="the layout's list of pockets: node and deep n-well area in um2")
+    args = parser.parse_args(argv)
+    try:
+        capacitors = read_capacitors(args.netlist)
+        pockets = read_pockets(args.pockets) if args.pockets else None
+        rows = table(capacitors, pockets)
+    except NetlistError as error:
+        sys.exit(f"node_cap: {error}")
+    print("\n".join(rows))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,84 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from oramp.node_cap import NetlistError, node_load, read_capacitors, read_pockets, spice_value, table
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+SMALL = CASES / "node_cap_small.spice"
+
+
+@pytest.mark.parametrize("text, value", [("40f", 40e-15), ("0.74p", 0.74e-12), ("100e-15", 100e-15),
+                                         ("7F", 7e-15), ("1meg", 1e6), ("2m", 2e-3), ("1.5e-13", 1.5e-13)])
+def test_spice_values(text, value):
+    assert spice_value(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["20fF", "f", "1e", "nan", "1_0f", ""])
+def test_garbled_values_fail(text):
+    with pytest.raises(NetlistError):
+        spice_value(text)
+
+
+def test_known_loads():
+    capacitors = read_capacitors(SMALL)
+    assert len(capacitors) == 12
+    n1 = node_load(capacitors, "n1", "PL1")
+    assert n1["total"] == pytest.approx(899e-15)
+    assert n1["ground"] == pytest.approx(40e-15)
+    assert n1["across"] == pytest.approx(840e-15)
+    assert n1["other"] == pytest.approx(19e-15)
+    nb = node_load(capacitors, "nb", "xo_nbm")
+    assert (nb["total"], nb["ground"], nb["across"], nb["other"]) == pytest.approx((90e-15, 10e-15, 50e-15, 30e-15))
+
+
+def test_devices_are_not_counted():
+    n2 = node_load(read_capacitors(SMALL), "n2", "PL2")
+    assert n2["total"] == pytest.approx(332e-15)
+
+
+def test_table_judges_both_ways():
+    rows = table(read_capacitors(SMALL), read_pockets(CASES / "node_cap_pockets.txt"))
+    by_node = {row.split("|")[1].strip(): [cell.strip() for cell in row.split("|")[2:-1]] for row in rows[2:]}
+    assert by_node["n1"] == ["899.0", "40.0", "30.0", "840.0", "19.0", "800", "over"]
+    assert by_node["n2"][0] == "332.0" and by_node["n2"][-1] == "within"
+    assert by_node["n3"][2] == "12.0"
+    assert by_node["nb"][2] == "0" and by_node["nb"][-1] == "within"
+
+
+@pytest.mark.parametrize("case", ["node_cap_garbled.spice", "node_cap_stray.spice", "node_cap_no_caps.spice",
+                                  "no_such_netlist.spice"])
+def test_bad_netlists_fail(case):
+    with pytest.raises(NetlistError):
+        read_capacitors(CASES / case)
+
+
+def test_missing_node_fails():
+    with pytest.raises(NetlistError, match="nb"):
+        table(read_capacitors(CASES / "node_cap_no_nb.spice"))
+
+
+@pytest.mark.parametrize("case", ["node_cap_pockets_garbled.txt", "empty.txt", "no_such_list.txt"])
+def test_bad_pocket_lists_fail(case):
+    with pytest.raises(NetlistError):
+        read_pockets(CASES / case)
+
+
+def run_script(*args):
+    return subprocess.run([sys.executable, str(ROOT / "oramp" / "node_cap.py"), *map(str, args)],
+                          capture_output=True, text=True)
+
+
+def test_script_prints_table():
+    result = run_script(SMALL)
+    assert result.returncode == 0
+    assert "| n1 | 899.0 | 40.0 | not given | 840.0 | 19.0 | 800 | over |" in result.stdout
+
+
+def test_script_fails_on_bad_input():
+    result = run_script(CASES / "node_cap_no_nb.spice")
+    assert result.returncode != 0
+    assert "node_cap:" in result.stderr

@@ -2,6 +2,9 @@ pump gate drive and open-circuit output
 .param gap=0.3n rl=100meg
 .param plate_gap={gap}
 .include pump_frame.inc
+* the boost capacitor's midpoint has no dc path, so its charge is set here, near the rest level of nb and plb
+.ic v(xdut.xo.nbm)={vdd}
+
 .control
 set num_threads=1
 save v(vddp) v(vout) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.nb) v(xdut.x1.g) v(xdut.x2.g) v(xdut.x3.g) v(pl1) v(pl2)

@@ -2,19 +2,19 @@ pump charge returned through each switch per firing
 .param gap=0.3n rl=112.5k
 .param plate_gap={gap}
 .include pump_frame.inc
+* the boost capacitor's midpoint has no dc path, so its charge is set here, near the rest level of nb and plb
+.ic v(xdut.xo.nbm)={vdd}
+
 .control
 set num_threads=1
 save v(vout) v(vddp) v(xdut.n1) v(xdut.n2) v(xdut.n3)
 + @m.xdut.x1.xms.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.x1.xms_b.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.x1.xms_c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.x1.xms_d.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.x2.xms.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.x2.xms_b.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.x2.xms_c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.x2.xms_d.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.x3.xms.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.x3.xms_b.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.x3.xms_c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.x3.xms_d.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 0.05n 4u 0 0.2n
-let i1 = @m.xdut.x1.xms.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.x1.xms_b.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.x1.xms_c.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.x1.xms_d.msky130_fd_pr__nfet_g5v0d10v5[id]
-let i2 = @m.xdut.x2.xms.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.x2.xms_b.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.x2.xms_c.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.x2.xms_d.msky130_fd_pr__nfet_g5v0d10v5[id]
-let i3 = @m.xdut.x3.xms.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.x3.xms_b.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.x3.xms_c.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.x3.xms_d.msky130_fd_pr__nfet_g5v0d10v5[id]
+let i1 = @m.xdut.x1.xms.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.x1.xms_b.msky130_fd_pr__nfet_g5v0d10v5[id]
+let i2 = @m.xdut.x2.xms.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.x2.xms_b.msky130_fd_pr__nfet_g5v0d10v5[id]
+let i3 = @m.xdut.x3.xms.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.x3.xms_b.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * the model reports drain current as a magnitude, so the direction comes from the
 * terminals: the channel carries current backwards while out stands above in

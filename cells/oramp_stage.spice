@@ -2,12 +2,11 @@
 .subckt oramp_stage in out next plate VSS
 
 * transfer switch, in the pocket on in
-* 4 x 5 um: about 800 ohm at ss_cold, so r*c/2 is near 7 ns against a 20 ns phase;
-* a wider switch shares its nodes during the plate edges and returns charge
-xms in g out in sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xms_b in g out in sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xms_c in g out in sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xms_d in g out in sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* 2 x 3 um: a wider switch passes charge back at every plate edge before mn turns it off,
+* a narrower one no longer settles the flying capacitor within the phase; with 2 pf more on
+* each node at ss_cold and 40 ua drawn every cycle, 6 um gives 4.74 v, 20 um 4.46 v, 3 um 4.72 v
+xms in g out in sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
+xms_b in g out in sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 
 * gate drive pair
 * mn must pull the switch gate to in within the plate overlap, once out is a threshold above in

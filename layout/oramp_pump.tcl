@@ -1,7 +1,7 @@
 # sizes, as in the schematics of oramp_stage and oramp_pump_out
 set flying_units 11
-set ms_fingers 4
-set ms_width 5
+set ms_fingers 2
+set ms_width 3
 set mn_fingers 2
 set mn_width 16
 set mp_width 1

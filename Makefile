@@ -38,12 +38,12 @@ reverse_charge:
 	  $(SIGNOFF) pump_reverse --corner ss_cold --at gap=$$gap | head -1; \
 	done
 
-# the loaded pump at ss_cold with 2.5 pF more on n1, n2 and n3 than the wire
-# estimate, as a drawn pump might add: run on a copy in build/margin
+# the loaded pump at ss_cold with 2.5 pF more on n1, n2 and n3 than the 0.4 pF wire
+# estimate of the undrawn stage, as a drawn pump might add: run on a copy in build/margin
 node_margin:
 	rm -rf build/margin && mkdir -p build/margin
 	git ls-files | tar cf - -T - | tar xf - -C build/margin
-	sed -i 's/^cwire out VSS 0.4p/cwire out VSS 2.9p/' build/margin/cells/oramp_stage.spice
+	sed -i 's/^\.ends oramp_stage/cwire out VSS 2.9p\n&/' build/margin/cells/oramp_stage.spice
 	grep -q '^cwire out VSS 2.9p' build/margin/cells/oramp_stage.spice
 	cd build/margin && $(MAKE) -s rtl passives && $(SIGNOFF) pump_reverse --corner ss_cold | head -1
 
@@ -56,7 +56,7 @@ node_sweep:
 	  copy=build/sweep/c$$added; mkdir -p $$copy; \
 	  git ls-files | tar cf - -T - | tar xf - -C $$copy; \
 	  total=$$(python3 -c "print(round(0.4 + $$added, 3))"); \
-	  sed -i "s/^cwire out VSS 0.4p/cwire out VSS $${total}p/" $$copy/cells/oramp_stage.spice; \
+	  sed -i "s/^\.ends oramp_stage/cwire out VSS $${total}p\n&/" $$copy/cells/oramp_stage.spice; \
 	  grep -q "^cwire out VSS $${total}p" $$copy/cells/oramp_stage.spice; \
 	  (cd $$copy && $(MAKE) -s rtl passives >/dev/null && \
 	   $(SIGNOFF) regulation_fast --corner ss_cold > ../c$$added.log 2>&1) & \

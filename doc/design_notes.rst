@@ -38,8 +38,9 @@ Clock generator: plate edge and gap
 A 150 um final PMOS gave a 2.26 ns plate rise at ss_cold. It was widened to
 260 um with a 14/36 um pre-driver, for 1.72 ns. The gap delay inverters were
 first sized at L of 0.8 to 1.2 um for a 1 ns gap, which the pump cannot
-afford (see above), and now use L of 0.3 um for 0.21 to 0.55 ns over the three
-corners (clkgen). The final stages use L of 0.18 um because at 0.15 um their
+afford (see above), and then used L of 0.3 um for 0.21 to 0.55 ns over the three
+corners (clkgen). The longest overlap at ff_hot was 0.552 ns, over the
+0.55 ns bound, so the delay devices now use L of 0.25 um: 0.16 to 0.52 ns. The final stages use L of 0.18 um because at 0.15 um their
 off-state leakage gave 48.6 uA of idle current at ff_hot. It is now 14.6 uA.
 
 Clock generator: strobe delay
@@ -82,3 +83,155 @@ Measurement: numbers that Python accepts
 Python's float conversion accepts ``nan``, ``inf`` and ``1_0``, so a garbled
 record could have been read as valid. The record reader checks every field's
 characters before conversion and every value for finiteness.
+
+Pump: node capacitance at ss_cold
+---------------------------------
+
+Layout adds its wiring, the array edges and each pocket's deep n-well to the
+pump nodes. ``make node_sweep`` adds 0 to 2.5 pF to each of n1, n2 and n3 on
+copies of the schematic and runs regulation_fast at ss_cold on each. With the
+first switches (4 x 5 um) it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added (pF)
+     - Mean (V)
+     - Ripple (mV)
+     - Firing density
+     - Efficiency (%)
+   * - 0
+     - 4.5009
+     - 14.0
+     - 0.387
+     - 41.7
+   * - 0.5
+     - 4.5000
+     - 12.3
+     - 0.466
+     - 36.2
+   * - 1.0
+     - 4.4990
+     - 10.0
+     - 0.595
+     - 29.6
+   * - 1.5
+     - 4.4978
+     - 7.9
+     - 0.832
+     - 22.0
+   * - 2.0
+     - 4.4432
+     - 26.6
+     - 1
+     - 17.6
+   * - 2.5
+     - 4.3543
+     - 76.8
+     - 1
+     - 16.1
+
+The loop stopped skipping between 1.5 and 2.0 pF, well inside what a careless
+drawing adds. The every-cycle output moves by about 0.24 V a picofarad at
+ss_cold, which is 3 VDD times the change of C/(C+Cs), so the cure is output
+headroom rather than a lower sensitivity. pump_loaded (the pump driven by the
+clock generator, firing every cycle at 40 uA) was run at ss_cold with 2 pF
+more on each node for each candidate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the first pump
+     - Output (V)
+   * - none
+     - 4.458
+   * - 12 flying units
+     - 4.539
+   * - MD 60 um
+     - 4.471
+   * - MN 32 um
+     - 4.471
+   * - plate drivers 1.5 times wider
+     - 4.538
+   * - switch 6 x 5 um
+     - 4.225
+   * - switch 3 x 5 um
+     - 4.574
+   * - switch 2 x 5 um
+     - 4.676
+   * - switch 1 x 5 um
+     - 4.744
+   * - switch 2 x 3 um
+     - 4.737
+   * - switch 1 x 3 um
+     - 4.716
+
+A wide switch still passes charge back at every plate edge until MN has
+pulled its gate down, and below about 5 um the flying capacitor no longer
+settles within the phase. The switch is now 2 x 3 um, with the 11 flying units
+kept. pump_loaded without added capacitance gives 5.16, 5.97 and 6.80 V at
+ss_cold, tt and ff_hot. The sweep repeated on the new switch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added (pF)
+     - Mean (V)
+     - Ripple (mV)
+     - Firing density
+     - Efficiency (%)
+   * - 0
+     - 4.5023
+     - 16.8
+     - 0.321
+     - 46.8
+   * - 0.5
+     - 4.5014
+     - 15.2
+     - 0.356
+     - 43.2
+   * - 1.0
+     - 4.5006
+     - 13.8
+     - 0.402
+     - 39.3
+   * - 1.5
+     - 4.5000
+     - 12.3
+     - 0.460
+     - 35.2
+   * - 2.0
+     - 4.4992
+     - 10.6
+     - 0.541
+     - 30.7
+   * - 2.5
+     - 4.4987
+     - 9.2
+     - 0.662
+     - 25.9
+
+All figures are from the schematic (regulation_fast and pump_loaded at
+ss_cold). The loop skips over the whole range, and at the layout budget of
+0.8 pF a node the density stays near 0.38.
+
+Reverse-charge record against the clock generator
+-------------------------------------------------
+
+pump_reverse drives the plates from bench sources (1 ns edges through 30 ohm,
+0.3 ns overlap) and gave 4.65 V at 40 uA every cycle for the first pump at
+ss_cold. pump_loaded, with the plates from the clock generator, gave 4.94 V
+for the same pump and corner. The first figure set the headroom of 0.14 V
+quoted in the plan. The difference was not traced further. Margins are now
+judged on pump_loaded, because it has the real drivers.
+
+Boost capacitor: a floating midpoint
+------------------------------------
+
+Two MIMs in series keep the boost capacitor at or under 5.0 V, but their
+midpoint (nbm) has no DC path. The operating point failed on a singular
+matrix at that node, the transient then started with VOUT at 0 V, and
+regulation_fast reported a 3 V ripple. Every bench that includes the pump now
+sets the midpoint by ``.ic``, half way between nb and PLB where the bench
+starts near regulation. On silicon its charge is fixed at power-up, with both
+plates at 0 V, and only the two capacitors' own leakage moves it.

@@ -3,10 +3,13 @@
 ORAMP is a regulated two-speed charge-pump hard macro on SKY130. From a 1.62 to
 1.98 V supply it holds a 4.50 V rail within 4 % at loads up to 40 uA, from
 -40 to 105 C, for the gate drive of high-side NMOS power switches. A
-three-stage static charge-transfer-switch (CTS) pump on g5v0d10v5 devices,
-with each switch's threshold cancelled by feedback from the next stage and
-every pump NMOS in its own deep n-well pocket, feeds a 500 pF output capacitor
-through a diode-connected output device. A res_high_po divider taps the output
+three-stage static charge-transfer-switch (CTS) pump on g5v0d10v5 devices
+feeds a 500 pF output capacitor
+through a diode-connected output device. Each switch's threshold is cancelled
+by the MN/MP gate-drive pair of Wu and Chang's second pump (NCP-2 in Shah's
+thesis "Charge Pump Circuit", section 5.2): the next stage's node turns the
+switch on and the stage's own node turns it off. Every pump NMOS sits in a
+deep n-well pocket on its stage's input node. A res_high_po divider taps the output
 at 1.2 V, and a clocked comparator decides every 20 MHz cycle whether the pump
 fires or skips. In slow mode a SystemVerilog speed controller allows one cycle
 in eight (2.5 MHz).
@@ -104,8 +107,8 @@ copy in build/margin (`make node_margin`).
 
 | cell | content |
 |---|---|
-| oramp_stage | one CTS stage: transfer switch (4 x 5 um), MN/MP gate-drive pair, start-up diode, 20 pF of cap_mim_m3_1 in 11 units, pocket on the stage input |
-| oramp_pump_out | output diode MD (4 x 10 um), nb charger and 1 pF boost capacitor, pocket on n3 |
+| oramp_stage | one CTS stage: transfer switch (2 x 3 um), MN/MP gate-drive pair (NCP-2), start-up diode, 20 pF of cap_mim_m3_1 in 11 units, pocket on the stage input |
+| oramp_pump_out | output diode MD (4 x 10 um), nb charger and 0.9 pF boost capacitor (two MIMs in series), pocket on n3 |
 | oramp_pump | three stages and the output stage |
 | oramp_clkgen | CLK buffer, FIRE AND ALLOW gating latch, non-overlapping phase generator, four inverting plate drivers, strobe delay |
 | oramp_comparator | resistor-biased NMOS preamplifier, StrongARM latch, SR latch |

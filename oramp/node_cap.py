@@ -17,6 +17,9 @@ NODES = (
     ("n2", "PL2", 0.8e-12),
     ("n3", "PL3", 0.8e-12),
     ("nb", "xo_nbm", 0.2e-12),
+    ("x1_g", None, 30e-15),
+    ("x2_g", None, 30e-15),
+    ("x3_g", None, 30e-15),
 )
 GROUND = "vss"
 
@@ -99,7 +102,7 @@ def read_pockets(path):
 
 def node_load(capacitors, node, across):
     """Split the capacitance on node into its part to VSS, to the node across its capacitor, and to the rest."""
-    node, across = node.lower(), across.lower()
+    node, across = node.lower(), (across or "").lower()
     load = {"total": 0.0, "ground": 0.0, "across": 0.0, "other": 0.0}
     found = False
     for _, a, b, value in capacitors:
@@ -129,9 +132,10 @@ def table(capacitors, pockets=None):
         else:
             well = "0"
         verdict = "within" if load["total"] <= budget else "over"
+        across_text = f"{load['across'] * 1e15:.1f}" if across else "none"
         rows.append(
             f"| {node} | {load['total'] * 1e15:.1f} | {load['ground'] * 1e15:.1f} | {well} | "
-            f"{load['across'] * 1e15:.1f} | {load['other'] * 1e15:.1f} | {budget * 1e15:.0f} | {verdict} |"
+            f"{across_text} | {load['other'] * 1e15:.1f} | {budget * 1e15:.0f} | {verdict} |"
         )
     return rows
 

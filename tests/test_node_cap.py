@@ -25,26 +25,28 @@ def test_garbled_values_fail(text):
 
 def test_known_loads():
     capacitors = read_capacitors(SMALL)
-    assert len(capacitors) == 12
+    assert len(capacitors) == 16
     n1 = node_load(capacitors, "n1", "PL1")
-    assert n1["total"] == pytest.approx(899e-15)
+    assert n1["total"] == pytest.approx(902e-15)
     assert n1["ground"] == pytest.approx(40e-15)
     assert n1["across"] == pytest.approx(840e-15)
-    assert n1["other"] == pytest.approx(19e-15)
+    assert n1["other"] == pytest.approx(22e-15)
     nb = node_load(capacitors, "nb", "xo_nbm")
     assert (nb["total"], nb["ground"], nb["across"], nb["other"]) == pytest.approx((90e-15, 10e-15, 50e-15, 30e-15))
 
 
 def test_devices_are_not_counted():
     n2 = node_load(read_capacitors(SMALL), "n2", "PL2")
-    assert n2["total"] == pytest.approx(332e-15)
+    assert n2["total"] == pytest.approx(334e-15)
 
 
 def test_table_judges_both_ways():
     rows = table(read_capacitors(SMALL), read_pockets(CASES / "node_cap_pockets.txt"))
     by_node = {row.split("|")[1].strip(): [cell.strip() for cell in row.split("|")[2:-1]] for row in rows[2:]}
-    assert by_node["n1"] == ["899.0", "40.0", "30.0", "840.0", "19.0", "800", "over"]
-    assert by_node["n2"][0] == "332.0" and by_node["n2"][-1] == "within"
+    assert by_node["n1"] == ["902.0", "40.0", "30.0", "840.0", "22.0", "800", "over"]
+    assert by_node["n2"][0] == "334.0" and by_node["n2"][-1] == "within"
+    assert by_node["x1_g"] == ["12.0", "9.0", "0", "none", "3.0", "30", "within"]
+    assert by_node["x2_g"][0] == "31.0" and by_node["x2_g"][-1] == "over"
     assert by_node["n3"][2] == "12.0"
     assert by_node["nb"][2] == "0" and by_node["nb"][-1] == "within"
 
@@ -75,7 +77,7 @@ def run_script(*args):
 def test_script_prints_table():
     result = run_script(SMALL)
     assert result.returncode == 0
-    assert "| n1 | 899.0 | 40.0 | not given | 840.0 | 19.0 | 800 | over |" in result.stdout
+    assert "| n1 | 902.0 | 40.0 | not given | 840.0 | 22.0 | 800 | over |" in result.stdout
 
 
 def test_script_fails_on_bad_input():

@@ -15,4 +15,8 @@ C8 nb VSS
 C9 xo_nbm nb 50f
 C10 n3 PL3 0.2p
 C11 VDD n1 7F
+C12 x1_g VSS 9f
+C13 x1_g n1 3f
+C14 x2_g VSS 31f
+C15 x3_g n2 2f
 .ends oramp_pump

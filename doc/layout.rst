@@ -173,7 +173,7 @@ run of the sign-off run's ss_cold deck, with the four capacitors reduced by
 Sign-off
 --------
 
-``signoff run signoff/oramp_pump.toml`` passes: Magic's and KLayout's DRC
+``signoff run signoff/oramp_pump.toml``, run on commit 1e2fd85, passes: Magic's and KLayout's DRC
 find no error, LVS matches (15 nets, 19 devices after parallel devices are
 merged), and pump_loaded simulates the extracted netlist at each corner, as
 the cells file of each corner's run shows.

@@ -8,7 +8,7 @@ vgate gate_src 0 pwl(0 5 35.0125u 5 35.0135u 0)
 xsw fast_bot gate_src 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * the boost capacitor's midpoint has no dc path, so its charge is set here, near the rest level of nb and plb
-.ic v(xdut.xpump.xo.nbm)={vdd}
+.ic v(xdut.xpump.nbm)={vdd}
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ cload vout 0 100p
 rload vout 0 112.5k
 
 * the boost capacitor's midpoint has no dc path, so its charge is set here: half way between nb and plb
-.ic v(vout)=4.6 v(xdut.n1)={vdd} v(xdut.n2)=4.1 v(xdut.n3)=4.1 v(xdut.nb)=5.5 v(xdut.xo.nbm)={(5.5 + vdd)/2}
+.ic v(vout)=4.6 v(xdut.n1)={vdd} v(xdut.n2)=4.1 v(xdut.n3)=4.1 v(xdut.nb)=5.5 v(xdut.nbm)={(5.5 + vdd)/2}
 .control
 set num_threads=1
 save v(vout)

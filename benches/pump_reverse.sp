@@ -3,7 +3,7 @@ pump charge returned through each switch per firing
 .param plate_gap={gap}
 .include pump_frame.inc
 * the boost capacitor's midpoint has no dc path, so its charge is set here, near the rest level of nb and plb
-.ic v(xdut.xo.nbm)={vdd}
+.ic v(xdut.nbm)={vdd}
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ oramp regulation at 40 uA and 20 MHz
 .include oramp_frame.inc
 * start near regulation, pump nodes at their rest levels
 * the boost capacitor's midpoint has no dc path, so its charge is set here: half way between nb and plb
-.ic v(vout)=4.5 v(xdut.fb)=1.2 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)=4.1 v(xdut.xpump.n3)=4.1 v(xdut.xpump.nb)=5.5 v(xdut.xpump.xo.nbm)={(5.5 + vdd)/2}
+.ic v(vout)=4.5 v(xdut.fb)=1.2 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)=4.1 v(xdut.xpump.n3)=4.1 v(xdut.xpump.nb)=5.5 v(xdut.xpump.nbm)={(5.5 + vdd)/2}
 .control
 set num_threads=1
 option numdgt=12

@@ -4,7 +4,7 @@ oramp mean output under supply ripple at 40 uA and 20 MHz
 * overrides the frame's ripple of 0, since the later definition holds
 .param ripple=0.1
 * the boost capacitor's midpoint has no dc path, so its charge is set here: half way between nb and plb
-.ic v(vout)=4.5 v(xdut.fb)=1.2 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)=4.1 v(xdut.xpump.n3)=4.1 v(xdut.xpump.nb)=5.5 v(xdut.xpump.xo.nbm)={(5.5 + vdd)/2}
+.ic v(vout)=4.5 v(xdut.fb)=1.2 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)=4.1 v(xdut.xpump.n3)=4.1 v(xdut.xpump.nb)=5.5 v(xdut.xpump.nbm)={(5.5 + vdd)/2}
 
 * one transient, because the co-simulator does not survive a reset: 0 to 15 us clean,
 * 15 to 30 us with the edge at the strobe, 30 to 45 us with the edge at the p1 rise

@@ -3,5 +3,5 @@
 x1 VDD n1 n2 PL1 VSS oramp_stage
 x2 n1 n2 n3 PL2 VSS oramp_stage
 x3 n2 n3 nb PL3 VSS oramp_stage
-xo n3 VOUT nb PLB VSS oramp_pump_out
+xo n3 VOUT nb nbm PLB VSS oramp_pump_out
 .ends oramp_pump

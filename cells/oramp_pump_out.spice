@@ -1,6 +1,6 @@
 * output device and gate boost for the last switch
 * drawn inside oramp_pump, so wire, pocket and plate parasitics come from its extraction
-.subckt oramp_pump_out n3 vout nb plateb VSS
+.subckt oramp_pump_out n3 vout nb nbm plateb VSS
 
 * output diode, pocket on n3 so that its body never sits above n3 (no well pumping out of cout)
 * w=40 keeps the drop near vt + 0.2 v at 200 ua of firing current, ss_cold

@@ -31,11 +31,13 @@ enable regulation_fast regulation_slow supply_ripple comparator_offset comparato
 gate_drive:
 	$(SIGNOFF) pump_open --corner ss_cold
 
-# charge each switch returns per firing, over a sweep of the plate gap, ss_cold
+# over a sweep of the plate gap at ss_cold: the loaded output of the extracted pump, and the
+# charge each switch returns per firing, which needs device names and so the schematic
 reverse_charge:
 	for gap in -1n -0.5n -0.3n 0 0.3n 0.5n 1n; do \
 	  echo "gap $$gap"; \
-	  $(SIGNOFF) pump_reverse --corner ss_cold --at gap=$$gap | head -1; \
+	  $(SIGNOFF) pump_open --corner ss_cold --at gap=$$gap --at rl=112.5k | head -1; \
+	  $(SIGNOFF) pump_reverse --corner ss_cold --schematic --at gap=$$gap | head -1; \
 	done
 
 # the loaded pump at ss_cold with 2.5 pF more on n1, n2 and n3 than the 0.4 pF wire

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was examined before design by reading it against the specification,
-working concrete cases by hand. Nothing was simulated in the review itself. The
-table keeps each finding with its failing case, severity, fix and the test or
-run that now covers it. Results below come from the schematic runs named with
-them; none comes from an extracted layout, because no block is drawn yet.
+working concrete cases by hand. Nothing was simulated in the review itself. A
+second round read the first circuit's netlists and waveforms, and a third read
+the revised plan against the first circuit's records. The tables keep each
+finding with its failing case, severity, fix and the test or run that now
+covers it. Each result names its run and whether it comes from the schematic
+or from the extracted pump.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +27,11 @@ them; none comes from an extracted layout, because no block is drawn yet.
        input node (VDD, n1, n2, and n3 for MD and the nb charger). The pocket's
        junction to the substrate is modelled with the kit's ps2dn diode.
      - ``make gate_drive`` (pump_open at ss_cold, plates from bench sources with
-       a 0.3 ns gap): gate drive 2.51, 2.76 and 2.07 V on MS1, MS2 and MS3 while
-       they conduct, 0.00 V while they block; open-circuit output 5.06 V.
-       regulation_fast and enable run at ss_cold in CI.
+       a 0.3 ns gap), extracted pump: gate drive 3.04, 3.09 and 2.36 V on MS1,
+       MS2 and MS3 while they conduct, 0.00 V while they block; open-circuit
+       output 5.68 V. The first schematic pump gave 2.51, 2.76, 2.07 and
+       5.06 V. regulation_fast and enable run at ss_cold in CI. The stress
+       bench runs at ff_hot in CI.
    * - R2
      - major
      - The charge per firing is C((1+3a)VDD - VOUT - Vd)/3, far below the
@@ -44,28 +48,29 @@ them; none comes from an extracted layout, because no block is drawn yet.
      - The plates overlap high and are never both low. Simulation showed the
        same loss on the other edge when the overlap is long (see the design
        notes), so the overlap is held near 0.2 to 0.55 ns.
-     - ``make reverse_charge`` (pump_reverse at ss_cold, 40 uA): charge returned
-       per firing by MS1, MS2 and MS3 is 2.64, 3.60 and 2.23 pC at a 1 ns
-       overlap, 2.97, 2.29 and 1.48 pC at 0.3 ns, 2.72, 2.24 and 1.43 pC at
-       zero gap and 2.13, 2.50 and 1.75 pC with both low for 0.3 ns. The
-       loaded output is 4.47, 4.65, 4.69 and 4.64 V. The clkgen bench gives
-       overlaps of 0.21 to 0.55 ns and no time with both plates low at tt,
-       ss_cold and ff_hot.
+     - ``make reverse_charge`` at ss_cold, 40 uA, plates from bench sources.
+       The loaded output of the extracted pump (pump_open with 112.5 kOhm) is
+       5.13, 5.14, 5.17 and 5.19 V at overlaps of 1, 0.5, 0.3 and 0 ns and
+       5.18 V with both low for 0.3 ns. The charge returned per firing needs
+       device names, so it comes from the schematic (pump_reverse): 0.90,
+       0.91 and 0.72 pC through MS1, MS2 and MS3 at a 1 ns overlap, 0.84, 0.60
+       and 0.44 pC at 0.3 ns, and 0.76, 0.42 and 0.32 pC at zero gap. The
+       first pump, with 20 um switches, returned 1.5 to 3 pC a switch. The
+       clkgen bench prints the overlap as rows at every corner (F3).
    * - R4
      - minor
      - MD's body on VOUT forward-biases against n3 after each firing and pulls
        charge out of Cout.
      - MD's pocket is on n3.
-     - regulation_fast efficiency at tt (46.5 %). The current from VOUT into
-       n3 was not measured separately.
+     - regulation_fast efficiency at tt. The current from VOUT into n3 was not
+       measured separately.
    * - R5
      - minor
      - The 10 MHz supply square wave repeats every two clock cycles, so phases
        0, 90, 180 and 270 degrees put its edges only at CLK edges.
      - CI runs the clean case and two edge positions, one at the strobe and one
        at the P1 rise.
-     - supply_ripple at each corner. The 5 ns sweep of the edge across the
-       cycle has not been run yet.
+     - supply_ripple at each corner, and ``make supply_sweep`` (SWEEP).
    * - R6
      - minor
      - Bench events on CLK edges make the first firing and the divide-by-eight
@@ -86,7 +91,8 @@ them; none comes from an extracted layout, because no block is drawn yet.
        kit's voff mismatch alone.
      - The input pair is at least 40 um^2 a device, in moderate or strong
        inversion.
-     - comparator_offset, 40 fixed-seed samples.
+     - comparator_offset, 40 fixed-seed samples. The trip point of divider
+       and comparator together is bounded by the trip bench (TRIP).
    * - R9
      - minor
      - Enable's run time and the strobe path's current were under-counted.
@@ -95,20 +101,85 @@ them; none comes from an extracted layout, because no block is drawn yet.
      - CPU times in the README. regulation_slow idd_ua at tt.
    * - S1
      - major
-     - The mean and ripple rows bind on the extracted pump, but a bench written
-       from the plan loads the schematic pump. At ss_cold, 2.5 pF of layout
-       capacitance on each pump node would lower the loaded output below
-       4.32 V while the schematic still regulates at 4.50 V.
-     - regulation_fast and regulation_slow must load the oramp_pump netlist
-       extracted in the same run, at every corner, and fail if it is missing.
-     - Not built yet: the pump is not drawn. Until it is, vout_fast,
-       vout_slow and ripple are met on the schematic only, and the extracted
-       pump stands in the pending list. The case holds on the schematic:
-       ``make node_margin`` (pump_reverse at ss_cold on a copy whose wire
-       estimate on n1, n2 and n3 is 2.9 pF instead of 0.4 pF) gives a loaded
-       output of 4.27 V at 40 uA against 4.65 V with the estimate as it
-       stands (pump_reverse at ss_cold). regulation_fast at ss_cold on the
-       same copy gave a mean of 4.354 V (4.345 V over its last 5 us) with a
-       firing in each of the 460 measured cycles, so the loop no longer
-       skips and the efficiency falls to 16 %. The drawn pump must keep each node's
-       added capacitance well under 2.5 pF, or the stages must grow.
+     - With 2.5 pF more on each of n1, n2 and n3, the first pump stopped
+       skipping at ss_cold, so a careless drawing would fail vout_fast on the
+       extracted pump.
+     - ``make node_sweep`` found the cliff between 1.5 and 2.0 pF. The
+       transfer switches were narrowed from 4 x 5 to 2 x 3 um, which returns
+       less charge at the plate edges, and the sweep then skipped up to
+       2.5 pF (density 0.66). The layout keeps the added load near 0.1 pF a
+       node.
+     - ``make node_sweep`` (schematic, tables in the design notes);
+       ``make node_cap`` on the extraction (layout page); the firing_density
+       row of regulation_fast at every corner on the extracted pump, 0.279 at
+       ss_cold in ``signoff sim`` while designing.
+   * - L1
+     - minor
+     - The switch topology was not named, so a reader could not place it in
+       the literature.
+     - The documents name the MN/MP gate drive of Wu and Chang's second pump,
+       NCP-2 in Shah's thesis, section 5.2.
+     - README.
+   * - L2
+     - major
+     - The schematic with pocket diodes does not match a drawn pump, and the
+       diodes' leakage drops out of the extracted figures.
+     - The drawn cells carry no wire estimates and no pocket diodes. The
+       layout page gives the schematic's leakage at ff_hot (3.8 nA for the
+       four pockets).
+     - LVS in signoff/oramp_pump.toml; the layout page.
+   * - L3
+     - major
+     - A listed parent hides its drawn child, so rows called extracted could
+       still simulate the schematic pump.
+     - Only leaf cells are listed. The frame includes the top level, and
+       oramp_pump is listed with its layout and capacitance extraction.
+     - The cells file of every run of signoff/oramp.toml starts with
+       "oramp_pump, extracted by Magic" (OPEN: read in the full CI run).
+   * - L4
+     - minor
+     - The automatic mode's slow threshold may let 4 uA at ss_cold chatter.
+     - The automatic mode is not built yet.
+     - Open: the automatic mode and its bench come with the model.
+   * - L5
+     - minor
+     - Forcing FIRE open loop would need a test pin in the product.
+     - The stress bench raises VREF to VDD in the bench.
+     - The open-loop case of the stress run (STRESS).
+   * - F1
+     - blocker
+     - The bench frame instantiated the top cell, which was listed, so a
+       layout key on the pump would change nothing.
+     - Same fix as L3.
+     - Same as L3.
+   * - F2
+     - major
+     - The boost capacitor carried 5.1 to 5.5 V regulated, over the 5.0 V for
+       which the kit's documentation (Device Details, MiM Capacitor) states
+       the MIM model valid.
+     - The boost capacitor is two 30 um units in series. Their midpoint has
+       no DC path, so the benches set its charge by an initial condition.
+     - The stress rows (STRESS).
+   * - F3
+     - major
+     - A 1 ns plate overlap takes ss_cold below the trip.
+     - The overlap is held at 0 to 0.55 ns and is never negative. The delay
+       devices were shortened from L of 0.3 to 0.25 um, because the longest
+       overlap at ff_hot was 0.552 ns.
+     - clkgen rows plate_overlap_min, plate_overlap_max and plates_both_low
+       at every corner: 0.16 to 0.40 ns at ss_cold, 0.32 to 0.48 ns at tt,
+       0.41 to 0.52 ns at ff_hot (``signoff sim`` while designing); the
+       crossings (CROSS).
+   * - F4
+     - major
+     - An automatic slow threshold of 3 firings in 64 never leaves fast mode
+       at ss_cold and 4 uA.
+     - The automatic mode is not built yet.
+     - Open: comes with the automatic mode and the model.
+   * - F5
+     - minor
+     - A model without the charge returned at the plate edges overstates the
+       capacity at ss_cold.
+     - The model is not built yet. The narrower switch now returns 0.3 to
+       0.9 pC a switch a firing (reverse_charge above).
+     - Open: comes with the model.

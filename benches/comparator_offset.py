@@ -1,11 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oramp.measure import trip_offset
-from oramp.post import run_post
+from oramp.post import corner_parameter, run_post
 from oramp.records import read_record
 
 
@@ -15,17 +14,7 @@ def figures(folder, vref, vdd):
 
 
 def main():
-    def compute(folder, vdd):
-        text = os.environ.get("SIGNOFF_VREF")
-        if not text:
-            raise ValueError("the environment variable 'SIGNOFF_VREF' is not set")
-        try:
-            vref = float(text)
-        except ValueError:
-            raise ValueError(f"SIGNOFF_VREF is {text!r}, not a number") from None
-        return figures(folder, vref, vdd)
-
-    run_post("comparator_offset", compute)
+    run_post("comparator_offset", lambda folder, vdd: figures(folder, corner_parameter("vref"), vdd))
 
 
 if __name__ == "__main__":

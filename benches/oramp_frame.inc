@@ -15,7 +15,9 @@ vsquare_b square_b centre_a pulse(0 {ripple} {t_p1} 1n 1n 49n 100n {cycles})
 vcentre_b supply square_b pulse(0 {-ripple/2} {t_p1} 1n 1n {window - 50n} 1)
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_src clk 50
-vref_src ref_src 0 {vref}
+* ref_level lets a deck move the reference off the corner's vref
+.param ref_level={vref}
+vref_src ref_src 0 {ref_level}
 rref ref_src vref 10k
 cref vref 0 1p
 ven en_src 0 pwl(0 0 {en_at} 0 {en_at + 1n} {vdd})

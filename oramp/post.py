@@ -13,6 +13,18 @@ from oramp.measure import MeasureError
 from oramp.records import RecordError
 
 
+def corner_parameter(name):
+    """The corner parameter that signoff passes as SIGNOFF_<NAME>, as a number."""
+    variable = f"SIGNOFF_{name.upper()}"
+    text = os.environ.get(variable)
+    if not text:
+        raise ValueError(f"the environment variable '{variable}' is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError(f"{variable} is {text!r}, not a number") from None
+
+
 def run_post(name, compute):
     """Call compute(folder, vdd), print its figures, exit non-zero on any error."""
     try:

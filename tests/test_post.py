@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from oramp.post import run_post
+from oramp.post import corner_parameter, run_post
 from oramp.records import read_record
 
 CASES = Path(__file__).parent / "cases"
@@ -41,3 +41,17 @@ def test_missing_record_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(SystemExit, match="^bench: "):
         run_post("bench", mean_vout)
+
+
+def test_corner_parameter(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREF", "1.25")
+    assert corner_parameter("vref") == 1.25
+
+
+@pytest.mark.parametrize("text, message", [(None, "not set"), ("", "not set"), ("1.2V", "not a number")])
+def test_corner_parameter_fails(monkeypatch, text, message):
+    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
+    if text is not None:
+        monkeypatch.setenv("SIGNOFF_VREF", text)
+    with pytest.raises(ValueError, match=f"SIGNOFF_VREF.*{message}"):
+        corner_parameter("vref")

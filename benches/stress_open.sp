@@ -1,0 +1,41 @@
+oramp device stress with the loop open, reference at the supply, no load
+.param rl=1e12 en_at=0.2125u slow_at=100 slow0=0
+.include oramp_frame.inc
+
+* the comparator fires at every strobe while fb stays below the supply
+.param ref_level={vdd}
+
+* start near the open-loop levels, about 7.1 v out at ff_hot
+* nbm, between the two boost mims, has no dc path, and without its own initial value the operating
+* point is singular and ngspice drops the other initial values. nbm starts where an uncharged pair
+* of equal mims puts it, halfway between nb and plb.
+.ic v(vout)=7.1 v(xdut.fb)=1.89 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)=5.8 v(xdut.xpump.n3)=5.8 v(xdut.xpump.nb)=7.8
++ v(xdut.xpump.xo.nbm)={(7.8 + vdd)/2}
+
+.control
+set num_threads=1
+option numdgt=12
+save v(vdd) v(vout) v(xdut.fb) v(xdut.pl1) v(xdut.pl2) v(xdut.pl3) v(xdut.plb)
++ v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) v(xdut.xpump.nb) v(xdut.xpump.xo.nbm)
++ v(xdut.xpump.x1.g) v(xdut.xpump.x2.g) v(xdut.xpump.x3.g)
+tran 0.5n 16u 5.9u
+let vdd = v(vdd)
+let vout = v(vout)
+let fb = v(xdut.fb)
+let pl1 = v(xdut.pl1)
+let pl2 = v(xdut.pl2)
+let pl3 = v(xdut.pl3)
+let plb = v(xdut.plb)
+let n1 = v(xdut.xpump.n1)
+let n2 = v(xdut.xpump.n2)
+let n3 = v(xdut.xpump.n3)
+let nb = v(xdut.xpump.nb)
+let nbm = v(xdut.xpump.xo.nbm)
+let g1 = v(xdut.xpump.x1.g)
+let g2 = v(xdut.xpump.x2.g)
+let g3 = v(xdut.xpump.x3.g)
+set wr_singlescale
+set wr_vecnames
+wrdata stress.txt vdd vout fb pl1 pl2 pl3 plb n1 n2 n3 nb nbm g1 g2 g3
+.endc
+.end

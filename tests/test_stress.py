@@ -1,0 +1,213 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from oramp.measure import MeasureError
+from oramp.stress import (NFET, PFET, Element, NetlistError, capacitor_arrays, flatten, junctions, read_subcircuits,
+                          terminal_pairs, worst_difference, worst_forward)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+# netlist reading
+
+def test_flatten_names_nodes_by_path():
+    elements = {element.name: element for element in flatten(read_subcircuits([CASES / "stress_cells.spice"]), "top")}
+    assert elements["xa.xs"] == Element("xa.xs", NFET, ("VDD", "xa.g", "mid", "VDD"))
+    assert elements["xb.xs"] == Element("xb.xs", NFET, ("mid", "xb.g", "VOUT", "mid"))
+    assert elements["xb.xp"] == Element("xb.xp", PFET, ("xb.g", "VOUT", "PLATE", "PLATE"))
+    assert elements["xa.xdnw"].nodes == ("VSS", "VDD")
+    assert "rbleed" not in elements
+
+
+def test_capacitor_arrays_group_units():
+    arrays = capacitor_arrays(flatten(read_subcircuits([CASES / "stress_cells.spice"]), "top"))
+    assert arrays == {("mid", "PLATE"): ["xa.xc1", "xa.xc2"], ("VOUT", "PLATE"): ["xb.xc1", "xb.xc2"],
+                      ("VOUT", "VSS"): ["xload"]}
+
+
+def test_the_pump_and_passives():
+    cells = ["oramp", "oramp_pump", "oramp_stage", "oramp_pump_out", "oramp_divider", "oramp_cout"]
+    elements = flatten(read_subcircuits([ROOT / "cells" / f"{cell}.spice" for cell in cells]), "oramp")
+    assert sum(element.model in (NFET, PFET) for element in elements) == 3 * 7 + 5
+    arrays = capacitor_arrays(elements)
+    assert len(arrays[("xpump.n3", "PL3")]) == 11
+    assert arrays[("xpump.nb", "xpump.xo.nbm")] == ["xpump.xo.xcb_top"]
+    assert len(arrays[("VOUT", "VSS")]) == 276
+
+
+def test_terminal_pairs_follow_drain_gate_source_body():
+    pairs = terminal_pairs([Element("m", NFET, ("d", "g", "s", "b"))])
+    assert [pair[1:] for pair in pairs["vgs"]] == [("g", "s")]
+    assert [pair[1:] for pair in pairs["vgd"]] == [("g", "d")]
+    assert [pair[1:] for pair in pairs["vgb"]] == [("g", "b")]
+    assert [pair[1:] for pair in pairs["vds"]] == [("d", "s")]
+
+
+def test_junction_directions():
+    found = junctions([Element("n", NFET, ("d", "g", "s", "b")), Element("p", PFET, ("d", "g", "s", "w")),
+                       Element("dnw", "sky130_fd_pr__model__parasitic__diode_ps2dn", ("VSS", "pocket"))])
+    assert [pair[1:] for pair in found] == [("b", "d"), ("b", "s"), ("d", "w"), ("s", "w"), ("VSS", "w"),
+                                            ("VSS", "pocket")]
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a x\nxm x y sub\n", "not closed"),
+    (".subckt a x\n.subckt b y\n.ends\n.ends\n", "opens inside"),
+    (".ends\n", "without .subckt"),
+    ("+ w=1\n", "continuation"),
+])
+def test_bad_netlists(tmp_path, text, message):
+    path = tmp_path / "bad.spice"
+    path.write_text(text)
+    with pytest.raises(NetlistError, match=message):
+        read_subcircuits([path])
+
+
+def test_port_count_mismatch(tmp_path):
+    path = tmp_path / "ports.spice"
+    path.write_text(".subckt top a b\nx1 a b leaf\n.ends\n.subckt leaf a b c\n.ends\n")
+    with pytest.raises(NetlistError, match="2 nodes for the 3 ports"):
+        flatten(read_subcircuits([path]), "top")
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(NetlistError, match="no such netlist"):
+        read_subcircuits([tmp_path / "absent.spice"])
+
+
+# worst difference and forward bias
+
+T = np.linspace(0.0, 1e-6, 11)
+
+
+def test_worst_difference_known_answer():
+    signals = {"a": np.full(11, 5.0), "b": np.full(11, 1.0)}
+    signals["a"][7] = 7.5
+    worst = worst_difference(T, signals, [("a over b", "a", "b"), ("a over ground", "a", "VSS")])
+    assert (worst.value, worst.label, worst.time) == pytest.approx((7.5, "a over ground", 0.7e-6))
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_worst_difference_in_both_orders(low_first):
+    signals = {"a": np.full(11, 3.0), "b": np.full(11, 1.0), "c": np.full(11, 6.0)}
+    pairs = [("small", "a", "b"), ("large", "c", "a")]
+    worst = worst_difference(T, signals, pairs if low_first else pairs[::-1])
+    assert (worst.value, worst.label) == pytest.approx((3.0, "large"))
+
+
+def test_worst_difference_takes_the_magnitude():
+    signals = {"a": np.full(11, 1.0), "b": np.full(11, 2.0)}
+    signals["a"][3] = -4.0
+    worst = worst_difference(T, signals, [("a to b", "a", "b")])
+    assert (worst.value, worst.time) == pytest.approx((6.0, 0.3e-6))
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_worst_forward_keeps_the_sign(low_first):
+    signals = {"anode": np.full(11, 1.0), "cathode": np.full(11, 3.0), "other": np.full(11, 1.5)}
+    pairs = [("deep", "anode", "cathode"), ("shallow", "anode", "other")]
+    worst = worst_forward(T, signals, pairs if low_first else pairs[::-1])
+    assert (worst.value, worst.label) == pytest.approx((-0.5, "shallow"))
+    signals["anode"][5] = 2.2
+    worst = worst_forward(T, signals, pairs if low_first else pairs[::-1])
+    assert (worst.value, worst.label, worst.time) == pytest.approx((0.7, "shallow", 0.5e-6))
+
+
+def test_missing_node_and_bad_values():
+    signals = {"a": np.ones(11), "nan": np.ones(11)}
+    signals["nan"][2] = np.nan
+    with pytest.raises(MeasureError, match="node b is not in the record"):
+        worst_difference(T, signals, [("a to b", "a", "b")])
+    with pytest.raises(MeasureError, match="nan"):
+        worst_difference(T, signals, [("a to nan", "a", "nan")])
+    with pytest.raises(MeasureError, match="no node pairs"):
+        worst_difference(T, signals, [])
+    with pytest.raises(MeasureError, match="no junctions"):
+        worst_forward(T, signals, [])
+
+
+# stress post script
+
+LEVELS = {"vdd": 1.8, "pl1": 0.0, "pl2": 1.8, "pl3": 0.0, "plb": 1.8, "n1": 2.0, "n2": 3.5, "n3": 4.5, "nb": 6.0,
+          "nbm": 3.9, "g1": 3.5, "g2": 4.5, "g3": 6.0, "vout": 4.6, "fb": 1.2}
+
+
+def stress_record(folder, drop=None):
+    t = np.round(np.linspace(0.0, 10e-6, 1001), 12)
+    columns = {"time": t} | {name: np.full(t.size, level) for name, level in LEVELS.items()}
+
+    # g3 peaks at 9 V at 6 us, n3 dips to 2.9 V at 8 us, and P1 fires twice
+    columns["g3"][600] = 9.0
+    columns["n3"][800] = 2.9
+    columns["pl1"][(t > 3e-6) & (t < 3.02e-6) | (t > 5e-6) & (t < 5.02e-6)] = 1.8
+    if drop:
+        del columns[drop]
+    names = list(columns)
+    with open(folder / "stress.txt", "w") as stream:
+        stream.write(" " + "".join(f"{name:<15}" for name in names) + "\n")
+        np.savetxt(stream, np.column_stack([columns[name] for name in names]), fmt="% .7e")
+
+
+def run_stress(folder, *arguments):
+    env = dict(os.environ) | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "stress.py"), *arguments], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+    figures = {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
+    return done, figures
+
+
+def test_stress_script(tmp_path):
+    stress_record(tmp_path)
+    done, figures = run_stress(tmp_path, "--from-us", "1")
+    assert done.returncode == 0, done.stderr
+    assert figures["vgs_max_v"] == pytest.approx(4.5)
+    assert figures["vgd_max_v"] == pytest.approx(5.5)
+    assert figures["vgb_max_v"] == pytest.approx(5.5)
+    assert figures["vds_max_v"] == pytest.approx(5.5)
+    expected = {"mim_c1_v": 2.0, "mim_c2_v": 1.7, "mim_c3_v": 4.5, "mim_boost_top_v": 2.1, "mim_boost_bottom_v": 2.1,
+                "mim_cout_v": 4.6, "mim_feed_v": 3.4, "mim_tap_v": 1.2, "mim_max_v": 4.6, "forward_max_v": 3.0,
+                "n3_max_v": 4.5, "nb_max_v": 6.0, "vout_max_v": 4.6, "firings": 2}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+    assert "vgd_max_v from xpump.x3.xms gate xpump.x3.g, drain xpump.n2 at 6.0000 us" in done.stdout
+    assert "vds_max_v from xpump.x3.xmn drain xpump.x3.g, source xpump.n2 at 6.0000 us" in done.stdout
+    assert "forward_max_v from xpump.x3.xmp drain xpump.x3.g to n-well xpump.nb at 6.0000 us" in done.stdout
+
+
+def test_stress_window_leaves_out_the_start(tmp_path):
+    stress_record(tmp_path)
+    done, figures = run_stress(tmp_path, "--from-us", "7")
+    assert done.returncode == 0, done.stderr
+    assert figures["vgs_max_v"] == pytest.approx(3.1)
+    assert figures["forward_max_v"] == pytest.approx(1.6)
+    assert figures["firings"] == 0
+    assert "forward_max_v from xpump.x2.xmp drain xpump.x2.g to n-well xpump.n3 at 8.0000 us" in done.stdout
+
+
+@pytest.mark.parametrize("case, message", [("garbled", "not a number"), ("missing", "no such record"),
+                                           ("column", "no column g2"), ("window", "outside the record"),
+                                           ("cells", "no such netlist")])
+def test_stress_script_fails(tmp_path, case, message):
+    stress_record(tmp_path, drop="g2" if case == "column" else None)
+    arguments = ["--from-us", "11" if case == "window" else "1"]
+    if case == "garbled":
+        lines = (tmp_path / "stress.txt").read_text().splitlines()
+        lines[500] = lines[500].replace("e", "x", 1)
+        (tmp_path / "stress.txt").write_text("\n".join(lines) + "\n")
+    if case == "missing":
+        (tmp_path / "stress.txt").unlink()
+    if case == "cells":
+        arguments += ["--cells", str(tmp_path)]
+    done, figures = run_stress(tmp_path, *arguments)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert figures == {}
+

@@ -211,3 +211,56 @@ def test_stress_script_fails(tmp_path, case, message):
     assert message in done.stderr
     assert figures == {}
 
+
+# trip point post script
+
+def trip_record(folder, up_trip, down_trip, tap=0.2664, start=0.0):
+    """VOUT at rest, then 36 mV above and below 4.5 V, FIRE = 1 while VOUT is below the trip of its direction."""
+    t = np.round(np.linspace(start, 24.5e-6, 12251), 12)
+    vout = np.interp(t, [0, 0.5e-6, 12.5e-6, 24.5e-6], [4.464, 4.464, 4.536, 4.464])
+    rising = t <= 12.5e-6
+    fire = np.where(vout < np.where(rising, up_trip, down_trip), 1.8, 0.0)
+
+    # the latch comes out of the operating point half set and clears at its first strobe
+    fire[t < 0.03e-6] = 0.9
+    fire[(t >= 0.03e-6) & (t < 0.05e-6)] = 0.0
+    names = ["time", "vout", "fb", "fire"]
+    with open(folder / "trip.txt", "w") as stream:
+        stream.write(" " + "".join(f"{name:<15}" for name in names) + "\n")
+        np.savetxt(stream, np.column_stack([t, vout, tap * vout, fire]), fmt="% .7e")
+
+
+def run_trip(folder, vref="1.2"):
+    env = dict(os.environ) | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": vref}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "trip_mismatch.py")], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+    figures = {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
+    return done, figures
+
+
+@pytest.mark.parametrize("up, down, trip_mv", [(4.506, 4.498, 2.0), (4.497, 4.483, -10.0)])
+def test_trip_script(tmp_path, up, down, trip_mv):
+    trip_record(tmp_path, up, down)
+    done, figures = run_trip(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["trip_mv"] == pytest.approx(trip_mv, abs=0.01)
+    assert figures["trip_v"] == pytest.approx(4.5 + trip_mv / 1e3, abs=1e-5)
+    assert figures["tap_ratio"] == pytest.approx(0.2664, rel=1e-6)
+    assert figures["divider_mv"] == pytest.approx((1.2 / 0.2664 - 4.5) * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("case, message", [("garbled", "not a number"), ("missing", "no such record"),
+                                           ("start", "not at the operating point"), ("never", "never falls"),
+                                           ("vref", "SIGNOFF_VREF")])
+def test_trip_script_fails(tmp_path, case, message):
+    trip_record(tmp_path, 4.6 if case == "never" else 4.503, 4.499, start=0.1e-6 if case == "start" else 0.0)
+    if case == "garbled":
+        lines = (tmp_path / "trip.txt").read_text().splitlines()
+        lines[4000] = lines[4000].replace("e", "x", 1)
+        (tmp_path / "trip.txt").write_text("\n".join(lines) + "\n")
+    if case == "missing":
+        (tmp_path / "trip.txt").unlink()
+    done, figures = run_trip(tmp_path, vref="" if case == "vref" else "1.2")
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert figures == {}

@@ -2,7 +2,11 @@ oramp regulation at 4 uA and 2.5 MHz
 .param rl=1.125meg en_at=0.2125u slow_at=100 slow0={vdd}
 .include oramp_frame.inc
 * start near regulation, pump nodes at their rest levels
+* nbm has no dc path, so without its own initial value the operating point is singular and ngspice
+* drops the other initial values. nbm starts halfway between nb and plb, as an uncharged pair of
+* equal mims puts it
 .ic v(vout)=4.5 v(xdut.fb)=1.2 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)=4.1 v(xdut.xpump.n3)=4.1 v(xdut.xpump.nb)=5.5
++ v(xdut.xpump.xo.nbm)={(5.5 + vdd)/2}
 .control
 set num_threads=1
 option numdgt=12

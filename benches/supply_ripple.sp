@@ -3,7 +3,11 @@ oramp mean output under supply ripple at 40 uA and 20 MHz
 .include oramp_frame.inc
 * overrides the frame's ripple of 0, since the later definition holds
 .param ripple=0.1
+* nbm has no dc path, so without its own initial value the operating point is singular and ngspice
+* drops the other initial values. nbm starts halfway between nb and plb, as an uncharged pair of
+* equal mims puts it
 .ic v(vout)=4.5 v(xdut.fb)=1.2 v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)=4.1 v(xdut.xpump.n3)=4.1 v(xdut.xpump.nb)=5.5
++ v(xdut.xpump.xo.nbm)={(5.5 + vdd)/2}
 
 * one transient, because the co-simulator does not survive a reset: 0 to 15 us clean,
 * 15 to 30 us with the edge at the strobe, 30 to 45 us with the edge at the p1 rise

@@ -3,7 +3,8 @@ SIGNOFF = signoff sim signoff/oramp.toml
 RUNS = build/signoff/oramp.sim
 
 .PHONY: all rtl passives test main enable regulation_fast regulation_slow supply_ripple \
-	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge node_margin node_sweep signoff ci clean
+	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge node_margin node_sweep signoff ci clean \
+	stress
 
 all: rtl test
 
@@ -76,3 +77,32 @@ ci:
 
 clean:
 	rm -rf build
+
+# device stress: regulated at 40 uA and without load at ff_hot and at ss, -40 C, 1.98 V,
+# and with the loop open at ff_hot; two runs at a time, then one table
+STRESS_RUNS = "stress_loaded ff_hot" "stress_idle ff_hot" "stress_open ff_hot" \
+	"stress_loaded ss_cold 1.98" "stress_idle ss_cold 1.98"
+STRESS_FIGURES = vgs_max_v vgd_max_v vgb_max_v vds_max_v mim_c1_v mim_c2_v mim_c3_v mim_boost_top_v \
+	mim_boost_bottom_v mim_cout_v mim_feed_v mim_tap_v mim_max_v forward_max_v n3_max_v nb_max_v vout_max_v firings
+stress: rtl
+	rm -rf build/stress && mkdir -p build/stress
+	printf '%s\n' $(STRESS_RUNS) | xargs -P2 -L1 sh -c \
+	  'run=build/stress/$$0_$$1$${2:+_$$2}; \
+	   /usr/bin/time -f "%U" -o $$run.cpu $(SIGNOFF) $$0 --corner $$1 $${2:+--at vdd=$$2} --out $$run > $$run.log 2>&1; \
+	   true'
+	@status=0; header="| figure"; \
+	for run in $(STRESS_RUNS); do \
+	  set -- $$run; name=build/stress/$$1_$$2$${3:+_$$3}; header="$$header | $${1#stress_} $$2$${3:+ $$3 V}"; \
+	  grep "^$$1 $$2.*: " $$name.log | grep -v "no line" | sed 's/^[^:]*: //' | tr ',' '\n' | sed 's/^ *//' \
+	    > $$name.figures || { echo "no figures from $$1 at $$2 $$3, see $$name.log"; status=1; }; \
+	  echo "cpu_s=$$(tail -1 $$name.cpu)" >> $$name.figures; \
+	done; \
+	echo "$$header |"; \
+	for figure in $(STRESS_FIGURES) cpu_s; do \
+	  row="| $$figure"; \
+	  for run in $(STRESS_RUNS); do \
+	    set -- $$run; value=$$(grep "^$$figure=" build/stress/$$1_$$2$${3:+_$$3}.figures | cut -d= -f2); \
+	    row="$$row | $${value:-missing}"; \
+	  done; \
+	  echo "$$row |"; \
+	done; exit $$status

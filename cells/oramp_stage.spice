@@ -1,6 +1,6 @@
 * one static cts stage: in -> out, gate drive from next
 * drawn inside oramp_pump, so wire, pocket and plate parasitics come from its extraction
-.subckt oramp_stage in out next plate VSS
+.subckt oramp_stage in out next plate g VSS
 
 * transfer switch, in the pocket on in
 * 2 x 3 um: a wider switch passes charge back at every plate edge before mn turns it off,

@@ -17,9 +17,9 @@ NODES = (
     ("n2", "PL2", 0.8e-12),
     ("n3", "PL3", 0.8e-12),
     ("nb", "xo_nbm", 0.2e-12),
-    ("x1_g", None, 30e-15),
-    ("x2_g", None, 30e-15),
-    ("x3_g", None, 30e-15),
+    ("g1", None, 30e-15),
+    ("g2", None, 30e-15),
+    ("g3", None, 30e-15),
 )
 GROUND = "vss"
 

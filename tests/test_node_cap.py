@@ -45,8 +45,8 @@ def test_table_judges_both_ways():
     by_node = {row.split("|")[1].strip(): [cell.strip() for cell in row.split("|")[2:-1]] for row in rows[2:]}
     assert by_node["n1"] == ["902.0", "40.0", "30.0", "840.0", "22.0", "800", "over"]
     assert by_node["n2"][0] == "334.0" and by_node["n2"][-1] == "within"
-    assert by_node["x1_g"] == ["12.0", "9.0", "0", "none", "3.0", "30", "within"]
-    assert by_node["x2_g"][0] == "31.0" and by_node["x2_g"][-1] == "over"
+    assert by_node["g1"] == ["12.0", "9.0", "0", "none", "3.0", "30", "within"]
+    assert by_node["g2"][0] == "31.0" and by_node["g2"][-1] == "over"
     assert by_node["n3"][2] == "12.0"
     assert by_node["nb"][2] == "0" and by_node["nb"][-1] == "within"
 

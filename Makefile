@@ -3,7 +3,8 @@ SIGNOFF = signoff sim signoff/oramp.toml
 RUNS = build/signoff/oramp.sim
 
 .PHONY: all rtl passives test main enable regulation_fast regulation_slow supply_ripple \
-	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge node_margin node_sweep signoff ci clean
+	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge node_margin node_sweep signoff ci clean \
+	crossings
 
 all: rtl test
 
@@ -76,3 +77,15 @@ ci:
 
 clean:
 	rm -rf build
+
+# shortest benches at the crossings
+CROSSINGS = ss_cold_1v98 ff_hot_1v62 ss_hot_1v62 ss_cold_rc_high ff_hot_rc_low
+CROSSING_BENCHES = pump_reverse clkgen comparator_tran speed divider
+crossings: rtl
+	rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	  xargs -P2 -n2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 -j 1 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; true'
+	python3 oramp/crossings.py build/crossings --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) \
+	  --table build/crossings/table.txt
+

@@ -4,7 +4,7 @@ RUNS = build/signoff/oramp.sim
 
 .PHONY: all rtl passives test main enable regulation_fast regulation_slow supply_ripple \
 	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge node_margin node_sweep signoff ci clean \
-	crossings
+	crossings supply_sweep
 
 all: rtl test
 
@@ -89,3 +89,18 @@ crossings: rtl
 	python3 oramp/crossings.py build/crossings --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) \
 	  --table build/crossings/table.txt
 
+# supply edge across the cycle
+SWEEP_NS = 0 5 10 15 20 25 30 35 40 45
+SUPPLY_SWEEP = signoff sim signoff/oramp.toml supply_sweep -j 1
+supply_sweep: rtl
+	rm -rf build/supply_sweep && mkdir -p build/supply_sweep
+	for position in $(SWEEP_NS); do echo tt $$position; done | \
+	  xargs -P2 -n2 sh -c '$(SUPPLY_SWEEP) --corner $$0 --at offset=$${1}n \
+	    --out build/supply_sweep/$$0.$$1 > build/supply_sweep/$$0.$$1.log 2>&1; true'
+	worst=$$(python3 oramp/sweep.py worst build/supply_sweep --positions $(SWEEP_NS)) && \
+	for corner in ss_cold ff_hot; do echo $$corner $$worst; done | \
+	  xargs -P2 -n2 sh -c '$(SUPPLY_SWEEP) --corner $$0 --at offset=$${1}n \
+	    --out build/supply_sweep/$$0.$$1 > build/supply_sweep/$$0.$$1.log 2>&1; true'
+	python3 oramp/sweep.py table build/supply_sweep --positions $(SWEEP_NS) --corners ss_cold ff_hot \
+	  --table build/supply_sweep/table.txt
+	python3 oramp/plot_sweep.py build/supply_sweep/table.txt doc/supply_sweep.png

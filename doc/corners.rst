@@ -1,0 +1,249 @@
+Corners
+=======
+
+ORAMP is signed off at three corners of process, supply, temperature and
+passives. The typical corner holds the nominal design, ss_cold holds the
+weakest pump and ff_hot the largest step into the output. CI runs every row at
+these three.
+
+================  =======  ======  ===========  ===========  ===============
+corner            process  supply  temperature  res and cap  run by
+================  =======  ======  ===========  ===========  ===============
+tt                tt       1.8 V   27 C         typical      CI
+ss_cold           ss       1.62 V  -40 C        low          CI
+ff_hot            ff       1.98 V  105 C        high         CI
+ss_cold_1v98      ss       1.98 V  -40 C        low          make crossings
+ff_hot_1v62       ff       1.62 V  105 C        high         make crossings
+ss_hot_1v62       ss       1.62 V  105 C        low          make crossings
+ss_cold_rc_high   ss       1.62 V  -40 C        high         make crossings
+ff_hot_rc_low     ff       1.98 V  105 C        low          make crossings
+================  =======  ======  ===========  ===========  ===============
+
+The last five are the crossings that the specification's ranges allow. The
+first three of them cross supply and temperature and keep the passives of the
+sign-off corner with the same process (low with ss, high with ff). The last two
+set the passives against the transistors.
+
+Crossings
+---------
+
+Each block's shortest bench runs once at each crossing, outside CI. The
+crossing corners are defined in ``benches/crossings.toml``, which includes the
+sign-off configuration and adds the five corners and a set of function rows.
+It is kept out of ``signoff/`` because CI signs off every configuration there
+at every corner. It includes the locked limits through the sign-off
+configuration and needs no lock of its own (``signoff validate`` passes).
+
+The crossings cannot be reached with ``signoff sim --at``. It sets the supply
+and the temperature of a sign-off corner (``--at temp=105 --at vdd=1.62``
+runs ss at 105 C and 1.62 V), but res and cap given there become plain deck
+parameters, and the kit's passive corner stays that of the named corner. The
+header of every run's deck (``run.sp``) names what was simulated, for example
+``* run at ss, 1.62 V, -40 C, res high, cap high`` with the kit's
+``parameters_res_high`` and ``res_high__cap_high`` files included.
+
+The clock generator is held to its two overlap rows and its both-low row of
+the sign-off configuration. The other blocks are held to these rows of
+function:
+
+=====================  ===============================  ==============  ==================================================
+row                    figure                           limit           reason
+=====================  ===============================  ==============  ==================================================
+pump_loaded            pump_reverse.vout_loaded         at least 4.5 V  the pump alone, firing every cycle at 40 uA, must
+                                                                        reach the comparator's trip
+clkgen_wrong_fires     clkgen.wrong_fires               0               no plate moves without a request
+clkgen_missed_fires    clkgen.missed_fires              0               every request moves all four plates
+comparator_decisions   comparator_tran.decision_errors  0               nine decisions at 1 mV overdrive
+speed_allow_fast       speed.allow_fast                 at least 1.5 V  ALLOW stays high in fast mode
+speed_allow_slow       speed.allow_slow                 0.15 to 0.3 V   one cycle in eight at 1.62 to 1.98 V (0.20 to
+                                                                        0.25 V); one in four or sixteen falls outside
+speed_mode_slow        speed.mode_slow                  at most 0.05 V  MODE low in slow mode
+speed_allow_off        speed.allow_off                  at most 0.05 V  ALLOW low before enable
+divider_trip           divider.trip_v                   4.49 to 4.51 V  the divider's 10 mV share of the mean output error
+divider_follow         divider.step_follow              0.9 to 1.1      the tap follows a ripple at the dc ratio
+=====================  ===============================  ==============  ==================================================
+
+The rows without a limit in the table below (returned charge, strobe delay,
+comparator delays and gain) are printed only. The pump bench drives the plates
+from bench sources with a 0.3 ns overlap.
+
+The divider bench (``benches/divider.sp``) holds VOUT at 4.5 V through
+100 Ohm, loads the tap with the comparator strobed at 20 MHz, and steps VOUT
+by 20 mV with a 1 ns edge. It averages over whole strobe cycles, so that the
+comparator's kickback cancels, and prints the tap (tap_v), the output at which
+the tap reaches 1.2 V (trip_v) and the tap step over the output step, divided
+by the dc ratio (step_follow).
+
+Results from ``make crossings``, schematic netlists, each run as
+``signoff sim benches/crossings.toml BENCH --corner CROSSING``. The result
+column is signoff's verdict on the rows listed above.
+
+================  ===============  ===============  ===========================================================================================================  =======================
+block             bench            crossing         figures                                                                                                      result
+================  ===============  ===============  ===========================================================================================================  =======================
+pump              pump_reverse     ss_cold_1v98     vout_loaded 5.806 V, back1 3.474 pC, back2 2.785 pC, back3 2.004 pC                                          pass
+pump              pump_reverse     ff_hot_1v62      vout_loaded 5.177 V, back1 2.056 pC, back2 1.631 pC, back3 1.229 pC                                          pass
+pump              pump_reverse     ss_hot_1v62      vout_loaded 5 V, back1 1.939 pC, back2 1.534 pC, back3 1.122 pC                                              pass
+pump              pump_reverse     ss_cold_rc_high  vout_loaded 4.834 V, back1 3.204 pC, back2 2.438 pC, back3 1.553 pC                                          pass
+pump              pump_reverse     ff_hot_rc_low    vout_loaded 6.215 V, back1 2.274 pC, back2 1.847 pC, back3 1.509 pC                                          pass
+clock generator   clkgen           ss_cold_1v98     overlap_min 0.2353 ns, overlap_max 0.348 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 4.016 ns   pass
+clock generator   clkgen           ff_hot_1v62      overlap_min 0.4544 ns, overlap_max 0.658 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 5.842 ns   miss: plate_overlap_max
+clock generator   clkgen           ss_hot_1v62      overlap_min 0.5035 ns, overlap_max 0.676 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 4.391 ns   miss: plate_overlap_max
+clock generator   clkgen           ss_cold_rc_high  overlap_min 0.1272 ns, overlap_max 0.338 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 7.946 ns   pass
+clock generator   clkgen           ff_hot_rc_low    overlap_min 0.3515 ns, overlap_max 0.4892 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 3.327 ns  pass
+comparator        comparator_tran  ss_cold_1v98     errors 0, delay_fall 0.6053 ns, delay_rise 0.8511 ns, gain 15.2                                              pass
+comparator        comparator_tran  ff_hot_1v62      errors 0, delay_fall 0.8026 ns, delay_rise 0.9935 ns, gain 8.051                                             pass
+comparator        comparator_tran  ss_hot_1v62      errors 0, delay_fall 1.083 ns, delay_rise 1.347 ns, gain 8.64                                                pass
+comparator        comparator_tran  ss_cold_rc_high  errors 0, delay_fall 1.019 ns, delay_rise 1.44 ns, gain 11.73                                                pass
+comparator        comparator_tran  ff_hot_rc_low    errors 0, delay_fall 0.5458 ns, delay_rise 0.6943 ns, gain 10.87                                             pass
+speed controller  speed            ss_cold_1v98     allow_fast 1.98 V, allow_slow 0.22 V, mode_slow 6.278e-09 V, allow_off 6.278e-09 V                           pass
+speed controller  speed            ff_hot_1v62      allow_fast 1.62 V, allow_slow 0.18 V, mode_slow 2.719e-07 V, allow_off 2.719e-07 V                           pass
+speed controller  speed            ss_hot_1v62      allow_fast 1.62 V, allow_slow 0.18 V, mode_slow 5.873e-09 V, allow_off 5.873e-09 V                           pass
+speed controller  speed            ss_cold_rc_high  allow_fast 1.62 V, allow_slow 0.18 V, mode_slow 2.846e-09 V, allow_off 2.846e-09 V                           pass
+speed controller  speed            ff_hot_rc_low    allow_fast 1.98 V, allow_slow 0.22 V, mode_slow 3.833e-07 V, allow_off 3.833e-07 V                           pass
+divider           divider          ss_cold_1v98     trip 4.5 V, follow 0.9739                                                                                    pass
+divider           divider          ff_hot_1v62      trip 4.5 V, follow 0.9805                                                                                    pass
+divider           divider          ss_hot_1v62      trip 4.5 V, follow 0.9764                                                                                    pass
+divider           divider          ss_cold_rc_high  trip 4.5 V, follow 0.9788                                                                                    pass
+divider           divider          ff_hot_rc_low    trip 4.5 V, follow 0.9759                                                                                    pass
+================  ===============  ===============  ===========================================================================================================  =======================
+
+Clock generator: overlap at 105 C and 1.62 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock generator misses its plate_overlap_max row at both hot crossings
+with a low supply: 0.658 ns at ff_hot_1v62 and 0.676 ns at ss_hot_1v62,
+against 0.55 ns. It still never leaves both plates low and fires exactly on
+request. At the sign-off corners the same bench gives 0.159 to 0.522 ns
+(clkgen at tt, ss_cold and ff_hot through the same configuration), and the
+crossings spread it from 0.127 ns (ss_cold_rc_high) to 0.676 ns.
+
+At either edge of a firing, both plates of a pair are high from the rise of
+one (PL1 at the P1 rise, PL2 at the P1 fall) to the fall of the other. The
+leading edge leaves the NOR pair through its
+NMOS and reaches the plate through a PMOS in the last driver stage. The
+lagging edge waits for the two delay inverters, leaves the NOR pair through
+its series PMOS and reaches the plate through the last stage's NMOS. At 105 C
+and 1.62 V the 70 um NMOS of the last stage is the slowest part of that path
+(plate fall 1.51 to 1.73 ns from 90 to 10 %, against a rise of 1.35 to
+1.42 ns), and the overlap grows. At -40 C with high capacitance the 260 um PMOS is the slow one
+(rise 2.13 ns, fall 1.44 ns), and the overlap shrinks. The overlap is
+therefore set mostly by the ratio of PMOS to NMOS drive in the plate drivers,
+which moves with temperature, and only a little by the delay inverters.
+
+Four changes were tried on copies of the project in ``build/`` with the clkgen
+bench at the three sign-off corners and the five crossings:
+
+=====================================================  ============  ============  ==========================
+change                                                 shortest      longest       both low
+=====================================================  ============  ============  ==========================
+none                                                   0.127 ns      0.676 ns      0
+delay inverters at L of 0.2 um                         0.081 ns      0.635 ns      0
+NOR series PMOS 8 um instead of 4 um                   0.100 ns      0.660 ns      0
+last-stage NMOS of PL1 to PL3 90 um instead of 70 um   -0.014 ns     0.514 ns      0.11 ns (ss_cold_rc_high)
+the NMOS at 90 um and the delay inverters at 0.3 um    0.040 ns      0.570 ns      0
+=====================================================  ============  ============  ==========================
+
+In every case the spread stays near 0.53 ns, which is the width of the
+0 to 0.55 ns window, so sizing within this circuit only trades the miss at
+the hot end for one at the cold end. The proposed fix is a change of the
+circuit that takes the driver ratio out of the overlap: the lagging plate's
+edge is released by the leading plate's own pre-driver (pl1_b or pl2_b
+through a small inverter) in place of the delay inverters, so that the
+overlap becomes one last-stage delay difference plus a fixed small delay. It
+has not been simulated. The cell is unchanged, and the miss stays listed.
+
+The miss costs the pump little at these corners. With the plates overlapping
+by the measured largest value, pump_reverse gives 4.929 V at ss_hot_1v62
+(``--at gap=0.676n``) and 5.113 V at ff_hot_1v62 (``--at gap=0.658n``),
+0.43 and 0.61 V above the trip. The 0.55 ns bound comes from the ss_cold
+reverse-charge record, where the pump is weakest.
+
+Other observations
+~~~~~~~~~~~~~~~~~~
+
+The pump's smallest loaded output over the crossings is 4.834 V at
+ss_cold_rc_high, against 4.649 V at ss_cold (pump_reverse through the same
+configuration, 0.3 ns overlap). Every crossing adds a higher supply, a higher
+temperature or a larger flying capacitance to the ss_cold case, so ss_cold
+stays the weakest pump.
+
+The strobe follows the CLK fall by 3.3 ns at ff_hot_rc_low and 7.9 ns at
+ss_cold_rc_high, against 4.9 to 5.4 ns at the sign-off corners. The RC delay
+is meant to move against the transistors, and these two crossings put them on
+the same side. The comparator decides within 1.5 ns of the strobe at every
+crossing, so FIRE is settled long before the CLK rise 25 ns after the fall.
+
+The preamplifier's gain falls to 8.05 at ff_hot_1v62, above the aim of at
+least 6.
+
+The divider trips at 4.500 V at every crossing, because its two legs are made
+of the same segment. Its tap follows a step at 0.974 to 0.981 of the dc ratio.
+The comparator's input pair and the resistors' own capacitance load the tap
+with about 0.35 pF (from the step ratio) beside the 11 pF bottom capacitor,
+and the feed-forward capacitor does not include it. At the largest ripple of
+37.4 mV (ff_hot) that shortfall of 2.6 % moves the trip seen on a ripple
+peak by under 1 mV.
+
+Supply edge sweep
+-----------------
+
+The supply-rejection row holds the mean output shift to at most 30 mV under a
+100 mV, 10 MHz square wave with 1 ns edges on the supply, at 40 uA and 20 MHz.
+The square repeats every two clock cycles, so its phase only places its edges
+within the 50 ns cycle. The sweep moves the edge across the cycle in 5 ns
+steps.
+
+``benches/supply_sweep.sp`` uses the frame of the supply-ripple bench with two
+12 us windows in one transient: a clean one, then one with the square starting
+at the parameter offset after a CLK rise. The post script
+``benches/supply_sweep.py`` takes the mean output over whole firing cycles in
+each window, leaving out the first 2 us, with the supply-ripple bench's
+measurement, and prints the shift of the second against the first. Each
+position is one run, ``signoff sim signoff/oramp.toml supply_sweep --corner
+CORNER --at offset=POSITIONn``. The largest shift at tt is then run at ss_cold
+and ff_hot. A run that fails is listed as failed.
+
+Results from ``make supply_sweep``, schematic netlists. The edge column is the
+start of the square's 1 ns edge after the start of the CLK rise. The strobe
+follows the CLK fall (25 ns) by about 5 ns, and the P1 plate crosses half
+supply about 1.4 ns after the CLK rise.
+
+=======  =======  ========  =======  ========  ===
+corner   edge ns  shift mV  clean V  square V  run
+=======  =======  ========  =======  ========  ===
+tt       0        0.7958    4.50742  4.50822   ran
+tt       5        0.3315    4.50742  4.50775   ran
+tt       10       -0.2867   4.50742  4.50713   ran
+tt       15       0.4718    4.50742  4.50789   ran
+tt       20       1.4525    4.50742  4.50887   ran
+tt       25       0.7338    4.50742  4.50816   ran
+tt       30       0.5607    4.50742  4.50798   ran
+tt       35       0.5547    4.50742  4.50798   ran
+tt       40       0.6565    4.50742  4.50808   ran
+tt       45       0.6580    4.50742  4.50808   ran
+ss_cold  20       -0.6228   4.50094  4.50032   ran
+ff_hot   20       1.1599    4.51397  4.51513   ran
+=======  =======  ========  =======  ========  ===
+
+.. image:: supply_sweep.png
+
+Every shift is under 1.5 mV against 30 mV. The largest at tt, 1.45 mV, comes
+with the edge at 20 ns, late in the high half of CLK and about 10 ns before
+the comparator's strobe. At that position ss_cold gives -0.62 mV and ff_hot
+1.16 mV. In the sign-off run of commit 264769f, before the boost capacitor
+was split, the supply-ripple bench (edges at the strobe and at the P1 rise)
+gave 0.54, 0.74 and 0.22 mV at tt, ss_cold and ff_hot.
+
+The boost capacitor's midpoint has no dc path, so the sweep deck gives it an
+initial condition with the other pump nodes. Without it the operating point
+fails, ngspice falls back to a transient operating point, and the initial
+conditions are lost. The output then starts near 0.13 V, and the first window
+holds the start-up (4.108 V mean in a trial run at tt). The regulation and
+supply-ripple decks carry the same initial conditions without the midpoint, and
+regulation_fast at tt on this netlist starts at 0.129 V in the same way
+(``signoff sim signoff/oramp.toml regulation_fast --corner tt``: ripple
+2663 mV, efficiency 20.0 %).
+
+Each run takes about 3.5 minutes with one ngspice thread, and the target runs
+two at once.

@@ -228,6 +228,9 @@ ff_hot   20       1.1599    4.51397  4.51513   ran
 
 .. image:: supply_sweep.png
 
+The plot is drawn from the table by ``oramp/plot_sweep.py`` as the last step of
+``make supply_sweep``.
+
 Every shift is under 1.5 mV against 30 mV. The largest at tt, 1.45 mV, comes
 with the edge at 20 ns, late in the high half of CLK and about 10 ns before
 the comparator's strobe. At that position ss_cold gives -0.62 mV and ff_hot

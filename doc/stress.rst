@@ -8,9 +8,9 @@ held to 5.0 V, the range over which the kit's documentation (Device Details,
 MiM Capacitor) states its model valid. The divider and comparator set the
 output trip point at 4.50 V, and their mismatch spreads it.
 
-All figures below come from the schematic, simulated in ngspice with the
-kit's models. None comes from an extracted layout, because the pump is not
-drawn yet.
+The stress figures come from the whole macro with the pump extracted from its
+layout (capacitance only) and every other block from its schematic. The
+trip-point figures come from the schematics of the divider and comparator.
 
 Device stress
 -------------
@@ -61,7 +61,7 @@ Regulated
 
 From ``make stress`` (ff_hot and ss at -40 C and 1.98 V) and from
 ``signoff sim signoff/oramp.toml stress_loaded --corner tt`` and
-``--corner ss_cold``. The ss crossing runs as ``--corner ss_cold --at
+``--corner ss_cold``, all with the extracted pump and its 2 x 3 um switches. The ss crossing runs as ``--corner ss_cold --at
 vdd=1.98``, with res and cap low (the run's header reads "ss, 1.98 V, -40 C,
 res low, cap low").
 
@@ -78,130 +78,138 @@ res low, cap low").
      - none, ss 1.98 V
    * - vgs_max_v
      - 5.5
-     - 3.243
-     - 3.014
-     - 3.349
-     - 3.352
-     - 3.444
-     - 3.446
+     - 3.365
+     - 3.183
+     - 3.484
+     - 3.487
+     - 3.614
+     - 3.616
    * - vgd_max_v
      - 5.5
-     - 3.241
-     - 3.014
-     - 3.326
-     - 3.329
-     - 3.437
-     - 3.439
+     - 3.365
+     - 3.183
+     - 3.478
+     - 3.481
+     - 3.612
+     - 3.614
    * - vgb_max_v
      - 5.5
-     - 3.243
-     - 3.014
-     - 3.349
-     - 3.352
-     - 3.444
-     - 3.446
+     - 3.365
+     - 3.183
+     - 3.484
+     - 3.487
+     - 3.614
+     - 3.616
    * - vds_max_v
      - 10.5
-     - 3.243
-     - 3.014
-     - 3.349
-     - 3.352
-     - 3.444
-     - 3.446
+     - 3.430
+     - 3.357
+     - 3.484
+     - 3.487
+     - 3.614
+     - 3.616
    * - flying C1 (n1 to PL1)
      - 5.0
-     - 1.801
-     - 1.622
-     - 1.981
-     - 1.981
-     - 1.981
-     - 1.981
+     - 1.800
+     - 1.621
+     - 1.980
+     - 1.980
+     - 1.980
+     - 1.980
    * - flying C2 (n2 to PL2)
      - 5.0
-     - 2.901
-     - 2.785
-     - 2.991
-     - 3.003
-     - 3.055
-     - 3.055
+     - 2.903
+     - 2.811
+     - 2.971
+     - 2.984
+     - 3.059
+     - 3.058
    * - flying C3 (n3 to PL3)
      - 5.0
-     - 3.993
-     - 3.954
-     - 3.988
-     - 4.015
-     - 4.116
-     - 4.117
+     - 4.013
+     - 3.997
+     - 4.000
+     - 4.027
+     - 4.133
+     - 4.135
    * - boost, xcb_top (nb to nbm)
      - 5.0
-     - 2.288
-     - 2.269
-     - 2.313
-     - 2.309
-     - 2.293
-     - 2.294
+     - 2.324
+     - 2.297
+     - 2.360
+     - 2.345
+     - 2.329
+     - 2.329
    * - boost, xcb_bottom (nbm to PLB)
      - 5.0
-     - 2.316
-     - 2.299
-     - 2.339
-     - 2.335
-     - 2.326
-     - 2.328
+     - 2.338
+     - 2.312
+     - 2.373
+     - 2.358
+     - 2.346
+     - 2.346
    * - oramp_cout (VOUT)
      - 5.0
-     - 4.520
-     - 4.507
-     - 4.532
-     - 4.537
-     - 4.527
-     - 4.532
+     - 4.523
+     - 4.512
+     - 4.534
+     - 4.539
+     - 4.531
+     - 4.536
    * - feed-forward (VOUT to FB)
      - 5.0
-     - 3.315
-     - 3.305
-     - 3.324
-     - 3.327
-     - 3.320
+     - 3.317
+     - 3.309
+     - 3.325
+     - 3.329
      - 3.323
+     - 3.326
    * - divider bottom (FB)
      - 5.0
-     - 1.205
-     - 1.202
-     - 1.208
+     - 1.206
+     - 1.203
+     - 1.209
      - 1.210
-     - 1.207
      - 1.208
+     - 1.209
+   * - largest forward junction
+     -
+     - 1.004
+     - 0.943
+     - 1.100
+     - 1.097
+     - 1.221
+     - 1.220
    * - n3, highest
      -
-     - 5.412
-     - 5.390
-     - 5.413
-     - 5.423
-     - 5.565
-     - 5.567
+     - 5.459
+     - 5.440
+     - 5.461
+     - 5.471
+     - 5.611
+     - 5.613
    * - nb, highest
      -
-     - 6.184
-     - 5.971
-     - 6.404
-     - 6.396
-     - 6.327
-     - 6.329
+     - 6.415
+     - 6.179
+     - 6.662
+     - 6.626
+     - 6.591
+     - 6.589
    * - firings in the window
      -
-     - 33
-     - 77
-     - 20
+     - 30
+     - 56
+     - 19
      - 1
-     - 29
+     - 26
      - 2
 
 Every regulated case meets its limits. The largest gate voltage is that of
 MP1 (gate n1 to source and body n2) and the largest drain to source voltage
 that of MS2 (n1 to n2), both while n2 is pumped high. The output capacitor
-carries the largest MIM voltage. The boost pair carries at most 4.65 V in
-total (nb less PLB), 4.62 V at ss, -40 C and 1.98 V.
+carries the largest MIM voltage. The boost pair carries at most 4.73 V in
+total (nb less PLB, ff_hot at 40 uA).
 
 Forward-biased junctions
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -215,7 +223,13 @@ injected into the substrate. No junction conducts against the direction of
 transfer, no PMOS drain or n-well junction reaches 0.6 V, and the pocket
 diodes to the substrate stay reverse biased.
 
-.. list-table:: Junctions above 0.6 V, regulated at 40 uA
+The largest forward bias on the extracted pump is 1.10 V at ff_hot and
+1.22 V at ss, -40 C and 1.98 V, on MS3's body (n2) to n3 while P1 falls. The
+junction table below comes from an earlier schematic run of the first pump
+(4 x 5 um switches, wire estimates and pocket diodes), and was not repeated on
+the extracted pump.
+
+.. list-table:: Junctions above 0.6 V, regulated at 40 uA, first pump
    :header-rows: 1
 
    * - Junction
@@ -247,69 +261,71 @@ Open loop
 ~~~~~~~~~
 
 With VREF raised to VDD in the deck and no load, FB stays below VREF (at
-most 1.905 V against 1.98 V) and every cycle fires (200 firings in 200
+most 1.962 V against 1.98 V) and every cycle fires (200 firings in 200
 cycles). From ``make stress`` (stress_open at ff_hot):
 
-.. list-table:: Open loop at ff_hot, no load
+.. list-table:: Open loop at ff_hot, no load, extracted pump
    :header-rows: 1
 
    * - Figure
      - Largest
      - Limit
      - Excess
-   * - vgs_max_v (MP2, n2 to n3)
-     - 3.795 V
+   * - vgs_max_v (MS3, g3 to n3)
+     - 3.906 V
      - 5.5 V
      - none
-   * - vgd_max_v and vgb_max_v (MS2, gate to n1)
-     - 4.026 V
+   * - vgd_max_v and vgb_max_v (MS1, g1 to VDD)
+     - 4.357 V
      - 5.5 V
      - none
-   * - vds_max_v (MP3, gate net to nb)
-     - 4.058 V
+   * - vds_max_v (MP3, g3 to nb)
+     - 4.912 V
      - 10.5 V
      - none
    * - oramp_cout (VOUT)
-     - 7.147 V
+     - 7.364 V
      - 5.0 V
-     - 2.15 V
+     - 2.36 V
    * - flying C3 (n3 to PL3)
-     - 5.639 V
+     - 5.838 V
      - 5.0 V
-     - 0.64 V
+     - 0.84 V
    * - feed-forward (VOUT to FB)
-     - 5.242 V
+     - 5.403 V
      - 5.0 V
-     - 0.24 V
+     - 0.40 V
    * - flying C2 (n2 to PL2)
-     - 3.812 V
+     - 3.913 V
      - 5.0 V
      - none
    * - boost, each of the two MIMs
-     - 3.541 V
+     - 3.669 V
      - 5.0 V
-     - none (7.06 V across the pair)
+     - none (7.33 V across the pair)
    * - divider bottom (FB)
-     - 1.905 V
+     - 1.962 V
      - 5.0 V
      - none
    * - n3, nb, VOUT highest
-     - 7.561, 8.810, 7.147 V
+     - 7.828, 9.250, 7.364 V
      -
      -
 
 Three MIM arrays exceed the model's range with the loop open: the output
 capacitor, the last flying capacitor and the divider's feed-forward
-capacitor. The excess is listed here and is not a row. VOUT still rises by
-about 1.5 mV a microsecond at the end of the run, and each 2 us adds about a
-seventh less than the last, so the final output is about 20 mV higher (about
-7.17 V). Over the last 10 us n3 and nb rose by less than 5 mV.
+capacitor. The excess is listed here and in the pending list, and is not a row. On the
+first schematic pump VOUT still rose by about 1.5 mV a microsecond at the end
+of the run, so the final output lies some 20 mV above the figure; this was
+not checked again on the extracted pump.
 
 CPU time
 ~~~~~~~~
 
 User time of ``signoff sim`` with one ngspice thread, two runs sharing the
-machine with other work:
+machine with other work, on the first schematic pump. On the extracted pump,
+``make stress`` took 93 s (stress_loaded, ff_hot), 95 s (stress_loaded, ss
+at 1.98 V), 197 s and 192 s (stress_idle) and 202 s (stress_open).
 
 .. list-table::
    :header-rows: 1

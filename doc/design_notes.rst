@@ -2,13 +2,16 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix.
-Figures name the bench and corner that gave them; all are from the schematic.
+Figures name the bench and corner that gave them. They come from the
+schematic unless they are said to come from the extracted pump.
 
 Pump: charge returned at every plate edge
 -----------------------------------------
 
-The first pump (transfer switches 40 um wide, MN 4 um, plates overlapping high
-by 1 ns) gave only 4.03 V open-circuit at ss_cold (pump_open). Its cycle table
+The pump's transfer switches are static CTS devices with the MN/MP gate-drive
+pair of Wu and Chang's second pump (NCP-2 in Shah's thesis "Charge Pump
+Circuit", section 5.2). The first pump (transfer switches 40 um wide, MN
+4 um, plates overlapping high by 1 ns) gave only 4.03 V open-circuit at ss_cold (pump_open). Its cycle table
 showed MS3, which conducts during rest, passing charge from n3 back into n2 as
 P1 rose. MN3 only turns the switch off once n3 is a threshold above n2, and a
 wide switch keeps the two nodes together, so the drive never builds up before
@@ -235,3 +238,41 @@ regulation_fast reported a 3 V ripple. Every bench that includes the pump now
 sets the midpoint by ``.ic``, half way between nb and PLB where the bench
 starts near regulation. On silicon its charge is fixed at power-up, with both
 plates at 0 V, and only the two capacitors' own leakage moves it.
+
+Layout: MIM top plates counted twice
+------------------------------------
+
+Magic extracts every MIM unit's metal4 top plate as coupled to its metal3
+bottom plate, although the capm plate between them is at the top plate's
+potential. ``make node_cap`` shows 80.1 fF a unit, 0.88 pF a stage, across
+each flying capacitor. The generator and the extraction rules are the kit's,
+so nothing was changed. node_cap prints the term in a column of its own, and
+the pump's real added load is 99 to 112 fF a stage node. In simulation the
+term reads as 4.4 % more flying capacitance: pump_loaded at ss_cold on the
+extracted pump gave 5.294 V, and 5.274 V with the term removed by hand.
+
+Layout: LVS does not see the deep n-well tie
+--------------------------------------------
+
+Magic extracts no pocket diode, so a pocket whose deep n-well sits on the
+wrong node still passes LVS. The planted layout fault therefore moves the
+guard rings, which are the transistor bodies, to the stage output, and LVS
+catches it.
+
+Layout: metal1 notch beside MD
+------------------------------
+
+The first DRC run found MD's last source column and its gate riser, both on
+n3, with via pads 0.09 um apart at one strap. The gate riser now sits 0.75 um
+past the last column.
+
+Benches: inner nets of the pump in the macro benches
+----------------------------------------------------
+
+Once the pump was simulated from its extraction, the macro benches could no
+longer reach v(xdut.xpump.x1.g) or the boost midpoint inside oramp_pump_out:
+the extraction is flat and its nets are renamed, and the sign-off tool maps
+probe names only for a drawn cell that the deck instantiates itself, not one
+inside the included top level. The switch gates (g1 to g3) and the boost
+midpoint (nbm) are now nets of oramp_pump itself, with the same names in the
+schematic and the extraction.

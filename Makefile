@@ -1,4 +1,6 @@
 CORNER ?= tt
+# ngspice runs at once in the sweeps, one thread each
+JOBS ?= 2
 SIGNOFF = signoff sim signoff/oramp.toml
 RUNS = build/signoff/oramp.sim
 
@@ -109,7 +111,7 @@ STRESS_FIGURES = vgs_max_v vgd_max_v vgb_max_v vds_max_v mim_c1_v mim_c2_v mim_c
 	mim_boost_bottom_v mim_cout_v mim_feed_v mim_tap_v mim_max_v forward_max_v n3_max_v nb_max_v vout_max_v firings
 stress: rtl
 	rm -rf build/stress && mkdir -p build/stress
-	printf '%s\n' $(STRESS_RUNS) | xargs -P2 -L1 sh -c \
+	printf '%s\n' $(STRESS_RUNS) | xargs -P$(JOBS) -L1 sh -c \
 	  'run=build/stress/$$0_$$1$${2:+_$$2}; \
 	   /usr/bin/time -f "%U" -o $$run.cpu $(SIGNOFF) $$0 --corner $$1 $${2:+--at vdd=$$2} --out $$run > $$run.log 2>&1; \
 	   true'
@@ -136,7 +138,7 @@ CROSSING_BENCHES = pump_reverse clkgen comparator_tran speed divider
 crossings: rtl
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
-	  xargs -P2 -n2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 -j 1 \
+	  xargs -P$(JOBS) -n2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 -j 1 \
 	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; true'
 	python3 oramp/crossings.py build/crossings --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) \
 	  --table build/crossings/table.txt
@@ -147,11 +149,11 @@ SUPPLY_SWEEP = signoff sim signoff/oramp.toml supply_sweep -j 1
 supply_sweep: rtl
 	rm -rf build/supply_sweep && mkdir -p build/supply_sweep
 	for position in $(SWEEP_NS); do echo tt $$position; done | \
-	  xargs -P2 -n2 sh -c '$(SUPPLY_SWEEP) --corner $$0 --at offset=$${1}n \
+	  xargs -P$(JOBS) -n2 sh -c '$(SUPPLY_SWEEP) --corner $$0 --at offset=$${1}n \
 	    --out build/supply_sweep/$$0.$$1 > build/supply_sweep/$$0.$$1.log 2>&1; true'
 	worst=$$(python3 oramp/sweep.py worst build/supply_sweep --positions $(SWEEP_NS)) && \
 	for corner in ss_cold ff_hot; do echo $$corner $$worst; done | \
-	  xargs -P2 -n2 sh -c '$(SUPPLY_SWEEP) --corner $$0 --at offset=$${1}n \
+	  xargs -P$(JOBS) -n2 sh -c '$(SUPPLY_SWEEP) --corner $$0 --at offset=$${1}n \
 	    --out build/supply_sweep/$$0.$$1 > build/supply_sweep/$$0.$$1.log 2>&1; true'
 	python3 oramp/sweep.py table build/supply_sweep --positions $(SWEEP_NS) --corners ss_cold ff_hot \
 	  --table build/supply_sweep/table.txt

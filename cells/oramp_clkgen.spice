@@ -43,59 +43,95 @@ xgate_p3 fire_gate clock_n gate_p2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=
 xgaten_n fire_gate_n fire_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load
 xgaten_p fire_gate_n fire_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* non-overlap nor pair
-xp1n_n1 phase1_n fire_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two first driver stages
-xp1n_n2 phase1_n phase2_late VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1n_p1 p1n_p phase2_late VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
-xp1n_p2 phase1_n fire_gate p1n_p VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2n_n1 phase2_n fire_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same load as phase1_n
-xp2n_n2 phase2_n phase1_late VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2n_p1 p2n_p phase1_late VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2n_p2 phase2_n fire_gate_n p2n_p VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* phase inverters
+xp1n_n phase1_n fire_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two driver inputs
+xp1n_p phase1_n fire_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp2n_n phase2_n fire_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same load as phase1_n
+xp2n_p phase2_n fire_gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 cphase1_n phase1_n VSS 5f $ wire estimate
 cphase2_n phase2_n VSS 5f $ wire estimate
 
-* overlap delays
-xd1a_n d1a phase1_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l sets the overlap, 0.16 to 0.52 ns over corners, short because the pump returns charge through its switches while both plates are high
-xd1a_p d1a phase1_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd1b_n phase1_late d1a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd1b_p phase1_late d1a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd2a_n d2a phase2_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd2a_p d2a phase2_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd2b_n phase2_late d2a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd2b_p phase2_late d2a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* plate replicas
+* each replica is a last stage scaled to charge its own mim about three times faster than the plate,
+* so it crosses the sense threshold early in the plate's rise and tracks its pmos and capacitor corner
+xr1_n replica1 pl1_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ last stage of pl1 over 50
+xr1_p replica1 pl1_p VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.18 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xr1_c replica1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.3 of the plate's capacitance per um of pmos
+cr1 replica1 VSS 5f $ plate and wire estimate
+xr3_n replica3 pl3_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of replica1
+xr3_p replica3 pl3_p VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.18 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xr3_c replica3 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+cr3 replica3 VSS 5f $ plate and wire estimate
+xr2_n replica2 pl2_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of replica1
+xr2_p replica2 pl2_p VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.18 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xr2_c replica2 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+cr2 replica2 VSS 5f $ plate and wire estimate
+xrb_n replicab plb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ last stage of plb over 10, minimum
+xrb_p replicab plb_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb_c replicab VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ with the sense gate, about the pl2 replica's rate
+crb replicab VSS 2f $ plate and wire estimate
+
+* replica sense
+* each pair's last-stage nmos is released only once both replicas of the other pair are high,
+* so the lagging edge waits for the leading driver however slow its pmos is
+xs1_n1 sense1 replica1 sense1_s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold and strong against a minimum pmos, so it trips early on the replica's rise
+xs1_n2 sense1_s replica3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs1_p1 sense1 replica1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its edge is not timed
+xs1_p2 sense1 replica3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_n1 sense2 replica2 sense2_s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of sense1
+xs2_n2 sense2_s replicab VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs2_p1 sense2 replica2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_p2 sense2 replicab VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+csense1 sense1 VSS 5f $ wire estimate
+csense2 sense2 VSS 5f $ wire estimate
 
 * pl1 driver
-xpl1a_n pl1_a phase1_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout about seven
-xpl1a_p pl1_a phase1_n VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpl1b_n pl1_b pl1_a VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ fanout about seven, fast edge into the last stage
-xpl1b_p pl1_b pl1_a VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpl1c_n PL1 pl1_b VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.18 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 21 pf in 1.1 to 1.7 ns, l=0.18 to cut leakage when hot
-xpl1c_p PL1 pl1_b VDD VDD sky130_fd_pr__pfet_01v8 w=260 l=0.18 ad=75.4 as=75.4 pd=520.58 ps=520.58
+xpl1a_n pl1_a phase1_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout about six
+xpl1a_p pl1_a phase1_n VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xpl1p_n pl1_p pl1_a VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ fast fall, turns the last pmos on
+xpl1p_p pl1_p pl1_a VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ only has to turn the last pmos off before the nmos is released
+xpl1n_n1 pl1_n pl1_a VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ turns the last nmos off ahead of the pmos
+xpl1n_n2 pl1_n sense2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the gate low, never switches it
+xpl1n_p1 pl1_np pl1_a VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two in series, sized for the 100 um gate
+xpl1n_p2 pl1_n sense2 pl1_np VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpl1c_n PL1 pl1_n VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.18 ad=29 as=29 pd=200.58 ps=200.58 $ wide nmos keeps the lagging fall short, l=0.18 to cut leakage when hot
+xpl1c_p PL1 pl1_p VDD VDD sky130_fd_pr__pfet_01v8 w=260 l=0.18 ad=75.4 as=75.4 pd=520.58 ps=520.58
 
 * pl3 driver
-xpl3a_n pl3_a phase1_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of pl1
-xpl3a_p pl3_a phase1_n VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpl3b_n pl3_b pl3_a VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xpl3b_p pl3_b pl3_a VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpl3c_n PL3 pl3_b VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.18 ad=20.3 as=20.3 pd=140.58 ps=140.58
-xpl3c_p PL3 pl3_b VDD VDD sky130_fd_pr__pfet_01v8 w=260 l=0.18 ad=75.4 as=75.4 pd=520.58 ps=520.58
+xpl3a_n pl3_a phase1_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of pl1
+xpl3a_p pl3_a phase1_n VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xpl3p_n pl3_p pl3_a VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ copy of pl1
+xpl3p_p pl3_p pl3_a VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of pl1
+xpl3n_n1 pl3_n pl3_a VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of pl1
+xpl3n_n2 pl3_n sense2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of pl1
+xpl3n_p1 pl3_np pl3_a VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of pl1
+xpl3n_p2 pl3_n sense2 pl3_np VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpl3c_n PL3 pl3_n VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.18 ad=29 as=29 pd=200.58 ps=200.58 $ copy of pl1
+xpl3c_p PL3 pl3_p VDD VDD sky130_fd_pr__pfet_01v8 w=260 l=0.18 ad=75.4 as=75.4 pd=520.58 ps=520.58
 
 * pl2 driver
-xpl2a_n pl2_a phase2_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of pl1
-xpl2a_p pl2_a phase2_n VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpl2b_n pl2_b pl2_a VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xpl2b_p pl2_b pl2_a VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpl2c_n PL2 pl2_b VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.18 ad=20.3 as=20.3 pd=140.58 ps=140.58
-xpl2c_p PL2 pl2_b VDD VDD sky130_fd_pr__pfet_01v8 w=260 l=0.18 ad=75.4 as=75.4 pd=520.58 ps=520.58
+xpl2a_n pl2_a phase2_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of pl1
+xpl2a_p pl2_a phase2_n VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xpl2p_n pl2_p pl2_a VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ copy of pl1
+xpl2p_p pl2_p pl2_a VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of pl1
+xpl2n_n1 pl2_n pl2_a VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of pl1
+xpl2n_n2 pl2_n sense1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of pl1
+xpl2n_p1 pl2_np pl2_a VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of pl1
+xpl2n_p2 pl2_n sense1 pl2_np VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpl2c_n PL2 pl2_n VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.18 ad=29 as=29 pd=200.58 ps=200.58 $ copy of pl1
+xpl2c_p PL2 pl2_p VDD VDD sky130_fd_pr__pfet_01v8 w=260 l=0.18 ad=75.4 as=75.4 pd=520.58 ps=520.58
 
 * plb driver
-xplba_n plb_a phase2_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same input load as pl2
-xplba_p plb_a phase2_n VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xplbb_n plb_b plb_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pl2 scaled to 1.1 pf
-xplbb_p plb_b plb_a VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xplbc_n PLB plb_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.1 pf at the pl2 edge rate
-xplbc_p PLB plb_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xplba_n plb_a phase2_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same input load as pl2
+xplba_p plb_a phase2_n VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xplbp_n plb_p plb_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pl2 scaled to 1.1 pf
+xplbp_p plb_p plb_a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pl2 scaled to 1.1 pf
+xplbn_n1 plb_n plb_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pl2 scaled to 1.1 pf
+xplbn_n2 plb_n sense1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the gate low
+xplbn_p1 plb_np plb_a VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ pl2 scaled to 1.1 pf
+xplbn_p2 plb_n sense1 plb_np VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xplbc_n PLB plb_n VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ 1.1 pf at the pl2 edge rate
+xplbc_p PLB plb_p VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * strobe delay
 * the rc corner moves against the transistor corner (low at ss_cold, high at ff_hot), which holds the delay near 5 ns

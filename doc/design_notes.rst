@@ -43,8 +43,85 @@ A 150 um final PMOS gave a 2.26 ns plate rise at ss_cold. It was widened to
 first sized at L of 0.8 to 1.2 um for a 1 ns gap, which the pump cannot
 afford (see above), and then used L of 0.3 um for 0.21 to 0.55 ns over the three
 corners (clkgen). The longest overlap at ff_hot was 0.552 ns, over the
-0.55 ns bound, so the delay devices now use L of 0.25 um: 0.16 to 0.52 ns. The final stages use L of 0.18 um because at 0.15 um their
+0.55 ns bound, so the delay devices were shortened to L of 0.25 um, for 0.16
+to 0.52 ns. The delay chain was later replaced (next entry). The final stages use L of 0.18 um because at 0.15 um their
 off-state leakage gave 48.6 uA of idle current at ff_hot. It is now 14.6 uA.
+
+Clock generator: overlap at 105 C and 1.62 V
+--------------------------------------------
+
+With fixed delay inverters setting the overlap, ``make crossings`` gave
+0.658 ns at ff and 0.676 ns at ss, both at 105 C and 1.62 V, against the
+0.55 ns bound. The overlap followed the drive ratio of the last driver stage:
+the lagging NMOS fall is slow when hot, and the leading PMOS rise slow when
+cold with high capacitance. Four resizings (delay devices at L of 0.2 um, NOR
+PMOS 8 um, last NMOS 90 um, and 90 um with L of 0.3 um) kept a spread of about
+0.53 ns and only moved the miss to ss_cold_rc_high.
+
+The release of each pair's last-stage NMOS now waits for the other pair to
+rise, in three recorded attempts (clkgen bench, overlap shortest and longest
+in ns, never both low in any of them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_1v98
+     - ff_hot_1v62
+     - ss_hot_1v62
+     - ss_cold_rc_high
+     - ff_hot_rc_low
+   * - delay inverters
+     - 0.318, 0.476
+     - 0.159, 0.396
+     - 0.410, 0.522
+     - 0.235, 0.348
+     - 0.454, 0.658
+     - 0.504, 0.676
+     - 0.127, 0.338
+     - 0.352, 0.489
+   * - 1: a NAND senses the other pair's plates and releases the last NMOS
+       through a NOR; last-stage gates split
+     - 0.984, 1.066
+     - 1.227, 1.358
+     - 0.931, 0.974
+     - 0.788, 0.877
+     - 1.236, 1.319
+     - 1.261, 1.389
+     - 1.428, 1.564
+     - 0.790, 0.831
+   * - 2: as 1, with 8 um low-threshold NMOS in the NAND and the last NMOS at
+       100 um
+     - 0.661, 0.737
+     - 0.850, 0.978
+     - 0.611, 0.633
+     - 0.532, 0.596
+     - 0.801, 0.888
+     - 0.891, 1.013
+     - 0.969, 1.096
+     - 0.525, 0.563
+   * - 3: as 2, the NAND senses replicas of the other pair's last stages
+     - 0.256, 0.336
+     - 0.141, 0.288
+     - 0.343, 0.351
+     - 0.167, 0.234
+     - 0.392, 0.467
+     - 0.374, 0.493
+     - 0.112, 0.257
+     - 0.302, 0.333
+
+A gate that senses the real plate trips only near half supply, so the
+overlap held the lagging stage's whole delay. Each replica is the last stage
+scaled by 1/50 (PLB's by 1/10) on its own MIM, charged about three times
+faster than the plate, so the release tracks the leading PMOS and the
+capacitor corner at a fraction of the plate's delay. The plate falls are now
+0.67 to 1.24 ns (0.93 to 1.73 ns before), the driver charge beyond the plates
+rose from 2.6 to 3.7 % to 4.9 to 7.1 %, and pump_loaded at ss_cold on the
+extracted pump fell from 5.294 to 5.249 V, which was not traced further. The
+overlap is measured with the clkgen bench's MIM loads, not with the pump.
 
 Clock generator: strobe delay
 -----------------------------

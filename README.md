@@ -110,7 +110,7 @@ copy in build/margin (`make node_margin`).
 | oramp_stage | one CTS stage: transfer switch (2 x 3 um), MN/MP gate-drive pair (NCP-2), start-up diode, 20 pF of cap_mim_m3_1 in 11 units, pocket on the stage input |
 | oramp_pump_out | output diode MD (4 x 10 um), nb charger and 0.9 pF boost capacitor (two MIMs in series), pocket on n3 |
 | oramp_pump | three stages and the output stage |
-| oramp_clkgen | CLK buffer, FIRE AND ALLOW gating latch, non-overlapping phase generator, four inverting plate drivers, strobe delay |
+| oramp_clkgen | CLK buffer, FIRE AND ALLOW gating latch, phase generator, four plate drivers whose last NMOS waits for replicas of the other pair (plates overlap high, never both low), strobe delay |
 | oramp_comparator | resistor-biased NMOS preamplifier, StrongARM latch, SR latch |
 | oramp_divider | 33 over 12 segments of res_high_po (3.3 over 1.2 MOhm) with MIM feed-forward |
 | oramp_cout | 500 pF as 138 stacked pairs of cap_mim_m3_1 and cap_mim_m3_2 |

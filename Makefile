@@ -52,7 +52,7 @@ node_margin:
 	git ls-files | tar cf - -T - | tar xf - -C build/margin
 	sed -i 's/^\.ends oramp_stage/cwire out VSS 2.9p\n&/' build/margin/cells/oramp_stage.spice
 	grep -q '^cwire out VSS 2.9p' build/margin/cells/oramp_stage.spice
-	cd build/margin && $(MAKE) -s rtl passives && $(SIGNOFF) pump_reverse --corner ss_cold | head -1
+	cd build/margin && $(MAKE) -s rtl passives && $(SIGNOFF) pump_reverse --corner ss_cold --schematic | head -1
 
 # regulation_fast at ss_cold with 0 to 2.5 pF more on each of n1, n2 and n3, one copy and
 # one ngspice run for each step, all six at once
@@ -66,7 +66,7 @@ node_sweep:
 	  sed -i "s/^\.ends oramp_stage/cwire out VSS $${total}p\n&/" $$copy/cells/oramp_stage.spice; \
 	  grep -q "^cwire out VSS $${total}p" $$copy/cells/oramp_stage.spice; \
 	  (cd $$copy && $(MAKE) -s rtl passives >/dev/null && \
-	   $(SIGNOFF) regulation_fast --corner ss_cold > ../c$$added.log 2>&1) & \
+	   $(SIGNOFF) regulation_fast --corner ss_cold --schematic > ../c$$added.log 2>&1) & \
 	done; wait
 	@echo "| added pF | mean V | ripple mV | firing density | efficiency % |"
 	@for added in $(SWEEP_PF); do \
@@ -134,7 +134,7 @@ stress: rtl
 
 # shortest benches at the crossings
 CROSSINGS = ss_cold_1v98 ff_hot_1v62 ss_hot_1v62 ss_cold_rc_high ff_hot_rc_low
-CROSSING_BENCHES = pump_reverse clkgen comparator_tran speed divider
+CROSSING_BENCHES = pump_loaded clkgen comparator_tran speed divider
 crossings: rtl
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \

@@ -9,11 +9,8 @@ ROW = re.compile(r"^row (\w[\w.+-]*), (met|missed|measured|not measured)(?: on t
 
 # bench: block and the rows shown, each with its label in the table
 BLOCKS = {
-    "pump_reverse": ("pump", [
-        ("pump_loaded", "vout_loaded"),
-        ("pump_back1", "back1"),
-        ("pump_back2", "back2"),
-        ("pump_back3", "back3"),
+    "pump_loaded": ("pump", [
+        ("pump_loaded_crossing", "vout_loaded"),
     ]),
     "clkgen": ("clock generator", [
         ("plate_overlap_min", "overlap_min"),

@@ -46,26 +46,27 @@ The clock generator is held to its two overlap rows and its both-low row of
 the sign-off configuration. The other blocks are held to these rows of
 function:
 
-=====================  ===============================  ==============  ==================================================
-row                    figure                           limit           reason
-=====================  ===============================  ==============  ==================================================
-pump_loaded            pump_reverse.vout_loaded         at least 4.5 V  the pump alone, firing every cycle at 40 uA, must
-                                                                        reach the comparator's trip
-clkgen_wrong_fires     clkgen.wrong_fires               0               no plate moves without a request
-clkgen_missed_fires    clkgen.missed_fires              0               every request moves all four plates
-comparator_decisions   comparator_tran.decision_errors  0               nine decisions at 1 mV overdrive
-speed_allow_fast       speed.allow_fast                 at least 1.5 V  ALLOW stays high in fast mode
-speed_allow_slow       speed.allow_slow                 0.15 to 0.3 V   one cycle in eight at 1.62 to 1.98 V (0.20 to
-                                                                        0.25 V); one in four or sixteen falls outside
-speed_mode_slow        speed.mode_slow                  at most 0.05 V  MODE low in slow mode
-speed_allow_off        speed.allow_off                  at most 0.05 V  ALLOW low before enable
-divider_trip           divider.trip_v                   4.49 to 4.51 V  the divider's 10 mV share of the mean output error
-divider_follow         divider.step_follow              0.9 to 1.1      the tap follows a ripple at the dc ratio
-=====================  ===============================  ==============  ==================================================
+=====================  ===============================  ===============  ==================================================
+row                    figure                           limit            reason
+=====================  ===============================  ===============  ==================================================
+pump_loaded_crossing   pump_loaded.vout_loaded_v        at least 4.55 V  the pump firing every cycle at 40 uA stays 50 mV
+                                                                         above the comparator's trip
+clkgen_wrong_fires     clkgen.wrong_fires               0                no plate moves without a request
+clkgen_missed_fires    clkgen.missed_fires              0                every request moves all four plates
+comparator_decisions   comparator_tran.decision_errors  0                nine decisions at 1 mV overdrive
+speed_allow_fast       speed.allow_fast                 at least 1.5 V   ALLOW stays high in fast mode
+speed_allow_slow       speed.allow_slow                 0.15 to 0.3 V    one cycle in eight at 1.62 to 1.98 V (0.20 to
+                                                                         0.25 V); one in four or sixteen falls outside
+speed_mode_slow        speed.mode_slow                  at most 0.05 V   MODE low in slow mode
+speed_allow_off        speed.allow_off                  at most 0.05 V   ALLOW low before enable
+divider_trip           divider.trip_v                   4.49 to 4.51 V   the divider's 10 mV share of the mean output error
+divider_follow         divider.step_follow              0.9 to 1.1       the tap follows a ripple at the dc ratio
+=====================  ===============================  ===============  ==================================================
 
-The rows without a limit in the table below (returned charge, strobe delay,
-comparator delays and gain) are printed only. The pump bench drives the plates
-from bench sources with a 0.3 ns overlap.
+The rows without a limit in the table below (strobe delay, comparator delays
+and gain) are printed only. The pump bench (pump_loaded) drives the extracted
+pump from the clock generator, firing every cycle at 40 uA, and is held to
+the 4.55 V of the pump's own sign-off row.
 
 The divider bench (``benches/divider.sp``) holds VOUT at 4.5 V through
 100 Ohm, loads the tap with the comparator strobed at 20 MHz, and steps VOUT
@@ -74,23 +75,24 @@ comparator's kickback cancels, and prints the tap (tap_v), the output at which
 the tap reaches 1.2 V (trip_v) and the tap step over the output step, divided
 by the dc ratio (step_follow).
 
-Results from ``make crossings``, schematic netlists, each run as
-``signoff sim benches/crossings.toml BENCH --corner CROSSING``. The result
-column is signoff's verdict on the rows listed above.
+Results from ``make crossings``, each run as ``signoff sim
+benches/crossings.toml BENCH --corner CROSSING``. The pump is the extracted
+pump, and every other block its schematic. The result column is signoff's
+verdict on the rows listed above.
 
-================  ===============  ===============  ===========================================================================================================  =======================
+================  ===============  ===============  ===========================================================================================================  ======
 block             bench            crossing         figures                                                                                                      result
-================  ===============  ===============  ===========================================================================================================  =======================
-pump              pump_reverse     ss_cold_1v98     vout_loaded 5.806 V, back1 3.474 pC, back2 2.785 pC, back3 2.004 pC                                          pass
-pump              pump_reverse     ff_hot_1v62      vout_loaded 5.177 V, back1 2.056 pC, back2 1.631 pC, back3 1.229 pC                                          pass
-pump              pump_reverse     ss_hot_1v62      vout_loaded 5 V, back1 1.939 pC, back2 1.534 pC, back3 1.122 pC                                              pass
-pump              pump_reverse     ss_cold_rc_high  vout_loaded 4.834 V, back1 3.204 pC, back2 2.438 pC, back3 1.553 pC                                          pass
-pump              pump_reverse     ff_hot_rc_low    vout_loaded 6.215 V, back1 2.274 pC, back2 1.847 pC, back3 1.509 pC                                          pass
-clock generator   clkgen           ss_cold_1v98     overlap_min 0.2353 ns, overlap_max 0.348 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 4.016 ns   pass
-clock generator   clkgen           ff_hot_1v62      overlap_min 0.4544 ns, overlap_max 0.658 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 5.842 ns   miss: plate_overlap_max
-clock generator   clkgen           ss_hot_1v62      overlap_min 0.5035 ns, overlap_max 0.676 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 4.391 ns   miss: plate_overlap_max
-clock generator   clkgen           ss_cold_rc_high  overlap_min 0.1272 ns, overlap_max 0.338 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 7.946 ns   pass
-clock generator   clkgen           ff_hot_rc_low    overlap_min 0.3515 ns, overlap_max 0.4892 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 3.327 ns  pass
+================  ===============  ===============  ===========================================================================================================  ======
+pump              pump_loaded      ss_cold_1v98     vout_loaded 6.618 V                                                                                          pass
+pump              pump_loaded      ff_hot_1v62      vout_loaded 5.55 V                                                                                           pass
+pump              pump_loaded      ss_hot_1v62      vout_loaded 5.443 V                                                                                          pass
+pump              pump_loaded      ss_cold_rc_high  vout_loaded 5.335 V                                                                                          pass
+pump              pump_loaded      ff_hot_rc_low    vout_loaded 6.793 V                                                                                          pass
+clock generator   clkgen           ss_cold_1v98     overlap_min 0.1667 ns, overlap_max 0.234 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 4.016 ns   pass
+clock generator   clkgen           ff_hot_1v62      overlap_min 0.3922 ns, overlap_max 0.4668 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 5.842 ns  pass
+clock generator   clkgen           ss_hot_1v62      overlap_min 0.3739 ns, overlap_max 0.493 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 4.391 ns   pass
+clock generator   clkgen           ss_cold_rc_high  overlap_min 0.1117 ns, overlap_max 0.257 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 7.946 ns   pass
+clock generator   clkgen           ff_hot_rc_low    overlap_min 0.3017 ns, overlap_max 0.3332 ns, both_low 0 ns, wrong_fires 0, missed_fires 0, strobe 3.327 ns  pass
 comparator        comparator_tran  ss_cold_1v98     errors 0, delay_fall 0.6053 ns, delay_rise 0.8511 ns, gain 15.2                                              pass
 comparator        comparator_tran  ff_hot_1v62      errors 0, delay_fall 0.8026 ns, delay_rise 0.9935 ns, gain 8.051                                             pass
 comparator        comparator_tran  ss_hot_1v62      errors 0, delay_fall 1.083 ns, delay_rise 1.347 ns, gain 8.64                                                pass
@@ -106,67 +108,24 @@ divider           divider          ff_hot_1v62      trip 4.5 V, follow 0.9805   
 divider           divider          ss_hot_1v62      trip 4.5 V, follow 0.9764                                                                                    pass
 divider           divider          ss_cold_rc_high  trip 4.5 V, follow 0.9788                                                                                    pass
 divider           divider          ff_hot_rc_low    trip 4.5 V, follow 0.9759                                                                                    pass
-================  ===============  ===============  ===========================================================================================================  =======================
+================  ===============  ===============  ===========================================================================================================  ======
 
-Clock generator: overlap at 105 C and 1.62 V
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The clock generator misses its plate_overlap_max row at both hot crossings
-with a low supply: 0.658 ns at ff_hot_1v62 and 0.676 ns at ss_hot_1v62,
-against 0.55 ns. It still never leaves both plates low and fires exactly on
-request. At the sign-off corners the same bench gives 0.159 to 0.522 ns
-(clkgen at tt, ss_cold and ff_hot through the same configuration), and the
-crossings spread it from 0.127 ns (ss_cold_rc_high) to 0.676 ns.
-
-At either edge of a firing, both plates of a pair are high from the rise of
-one (PL1 at the P1 rise, PL2 at the P1 fall) to the fall of the other. The
-leading edge leaves the NOR pair through its
-NMOS and reaches the plate through a PMOS in the last driver stage. The
-lagging edge waits for the two delay inverters, leaves the NOR pair through
-its series PMOS and reaches the plate through the last stage's NMOS. At 105 C
-and 1.62 V the 70 um NMOS of the last stage is the slowest part of that path
-(plate fall 1.51 to 1.73 ns from 90 to 10 %, against a rise of 1.35 to
-1.42 ns), and the overlap grows. At -40 C with high capacitance the 260 um PMOS is the slow one
-(rise 2.13 ns, fall 1.44 ns), and the overlap shrinks. The overlap is
-therefore set mostly by the ratio of PMOS to NMOS drive in the plate drivers,
-which moves with temperature, and only a little by the delay inverters.
-
-Four changes were tried on copies of the project in ``build/`` with the clkgen
-bench at the three sign-off corners and the five crossings:
-
-=====================================================  ============  ============  ==========================
-change                                                 shortest      longest       both low
-=====================================================  ============  ============  ==========================
-none                                                   0.127 ns      0.676 ns      0
-delay inverters at L of 0.2 um                         0.081 ns      0.635 ns      0
-NOR series PMOS 8 um instead of 4 um                   0.100 ns      0.660 ns      0
-last-stage NMOS of PL1 to PL3 90 um instead of 70 um   -0.014 ns     0.514 ns      0.11 ns (ss_cold_rc_high)
-the NMOS at 90 um and the delay inverters at 0.3 um    0.040 ns      0.570 ns      0
-=====================================================  ============  ============  ==========================
-
-In every case the spread stays near 0.53 ns, which is the width of the
-0 to 0.55 ns window, so sizing within this circuit only trades the miss at
-the hot end for one at the cold end. The proposed fix is a change of the
-circuit that takes the driver ratio out of the overlap: the lagging plate's
-edge is released by the leading plate's own pre-driver (pl1_b or pl2_b
-through a small inverter) in place of the delay inverters, so that the
-overlap becomes one last-stage delay difference plus a fixed small delay. It
-has not been simulated. The cell is unchanged, and the miss stays listed.
-
-The miss costs the pump little at these corners. With the plates overlapping
-by the measured largest value, pump_reverse gives 4.929 V at ss_hot_1v62
-(``--at gap=0.676n``) and 5.113 V at ff_hot_1v62 (``--at gap=0.658n``),
-0.43 and 0.61 V above the trip. The 0.55 ns bound comes from the ss_cold
-reverse-charge record, where the pump is weakest.
+The clock generator's first circuit, with fixed delay inverters setting the
+overlap, missed plate_overlap_max at both hot crossings with a low supply
+(0.658 ns at ff_hot_1v62 and 0.676 ns at ss_hot_1v62). The overlap followed
+the PMOS to NMOS drive ratio of the last driver stage, which moves with
+temperature, and four resizings only moved the miss to ss_cold_rc_high. Each
+pair's last NMOS is now released by replicas of the other pair's last stages,
+and the table above is from that circuit. The attempts are recorded in the
+design notes.
 
 Other observations
 ~~~~~~~~~~~~~~~~~~
 
-The pump's smallest loaded output over the crossings is 4.834 V at
-ss_cold_rc_high, against 4.649 V at ss_cold (pump_reverse through the same
-configuration, 0.3 ns overlap). Every crossing adds a higher supply, a higher
-temperature or a larger flying capacitance to the ss_cold case, so ss_cold
-stays the weakest pump.
+The pump's smallest loaded output over the crossings is 5.335 V at
+ss_cold_rc_high, against 5.249 V at ss_cold (pump_loaded on the extracted
+pump). Every crossing adds a higher supply, a higher temperature or a larger
+flying capacitance to the ss_cold case, so ss_cold stays the weakest pump.
 
 The strobe follows the CLK fall by 3.3 ns at ff_hot_rc_low and 7.9 ns at
 ss_cold_rc_high, against 4.9 to 5.4 ns at the sign-off corners. The RC delay

@@ -163,26 +163,27 @@ position is one run, ``signoff sim signoff/oramp.toml supply_sweep --corner
 CORNER --at offset=POSITIONn``. The largest shift at tt is then run at ss_cold
 and ff_hot. A run that fails is listed as failed.
 
-Results from ``make supply_sweep``, schematic netlists. The edge column is the
-start of the square's 1 ns edge after the start of the CLK rise. The strobe
-follows the CLK fall (25 ns) by about 5 ns, and the P1 plate crosses half
-supply about 1.4 ns after the CLK rise.
+Results from ``make supply_sweep``, with the extracted pump and every other
+block from its schematic. The edge column is the start of the square's 1 ns
+edge after the start of the CLK rise. The strobe follows the CLK fall (25 ns)
+by about 5 ns, and the P1 plate crosses half supply about 1.4 ns after the
+CLK rise.
 
 =======  =======  ========  =======  ========  ===
 corner   edge ns  shift mV  clean V  square V  run
 =======  =======  ========  =======  ========  ===
-tt       0        0.7958    4.50742  4.50822   ran
-tt       5        0.3315    4.50742  4.50775   ran
-tt       10       -0.2867   4.50742  4.50713   ran
-tt       15       0.4718    4.50742  4.50789   ran
-tt       20       1.4525    4.50742  4.50887   ran
-tt       25       0.7338    4.50742  4.50816   ran
-tt       30       0.5607    4.50742  4.50798   ran
-tt       35       0.5547    4.50742  4.50798   ran
-tt       40       0.6565    4.50742  4.50808   ran
-tt       45       0.6580    4.50742  4.50808   ran
-ss_cold  20       -0.6228   4.50094  4.50032   ran
-ff_hot   20       1.1599    4.51397  4.51513   ran
+tt       0        -0.2727   4.50917  4.50889   ran
+tt       5        0.0517    4.50917  4.50922   ran
+tt       10       -0.2408   4.50917  4.50892   ran
+tt       15       -0.3848   4.50917  4.50878   ran
+tt       20       -0.5393   4.50917  4.50863   ran
+tt       25       -0.7195   4.50917  4.50845   ran
+tt       30       -0.5764   4.50917  4.50859   ran
+tt       35       -0.5369   4.50917  4.50863   ran
+tt       40       -0.4179   4.50917  4.50875   ran
+tt       45       -0.4203   4.50917  4.50874   ran
+ss_cold  25       0.0463    4.50296  4.50301   ran
+ff_hot   25       -1.0143   4.51505  4.51403   ran
 =======  =======  ========  =======  ========  ===
 
 .. image:: supply_sweep.png
@@ -190,22 +191,10 @@ ff_hot   20       1.1599    4.51397  4.51513   ran
 The plot is drawn from the table by ``oramp/plot_sweep.py`` as the last step of
 ``make supply_sweep``.
 
-Every shift is under 1.5 mV against 30 mV. The largest at tt, 1.45 mV, comes
-with the edge at 20 ns, late in the high half of CLK and about 10 ns before
-the comparator's strobe. At that position ss_cold gives -0.62 mV and ff_hot
-1.16 mV. In the sign-off run of commit 264769f, before the boost capacitor
-was split, the supply-ripple bench (edges at the strobe and at the P1 rise)
-gave 0.54, 0.74 and 0.22 mV at tt, ss_cold and ff_hot.
+Every shift is under 1.1 mV against 30 mV. The largest at tt, -0.72 mV,
+comes with the edge at 25 ns, at the CLK fall and about 5 ns before the
+comparator's strobe. At that position ss_cold gives 0.05 mV and ff_hot
+-1.01 mV.
 
-The boost capacitor's midpoint has no dc path, so the sweep deck gives it an
-initial condition with the other pump nodes. Without it the operating point
-fails, ngspice falls back to a transient operating point, and the initial
-conditions are lost. The output then starts near 0.13 V, and the first window
-holds the start-up (4.108 V mean in a trial run at tt). The regulation and
-supply-ripple decks carry the same initial conditions without the midpoint, and
-regulation_fast at tt on this netlist starts at 0.129 V in the same way
-(``signoff sim signoff/oramp.toml regulation_fast --corner tt``: ripple
-2663 mV, efficiency 20.0 %).
-
-Each run takes about 3.5 minutes with one ngspice thread, and the target runs
-two at once.
+Each run takes about 3.5 minutes with one ngspice thread. The target runs
+JOBS of them at once (2 unless set; this record used 3).

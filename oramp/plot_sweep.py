@@ -32,7 +32,7 @@ def main(table, image):
     axes.set_xlim(-2, 50)
     axes.set_xlabel("supply edge after the CLK rise (ns)")
     axes.set_ylabel("shift of the mean output (mV)")
-    title = "100 mV 10 MHz supply square, 40 uA, 20 MHz (schematic)"
+    title = "100 mV 10 MHz supply square, 40 uA, 20 MHz (extracted pump)"
     axes.set_title(title + (f", {len(failed)} runs failed (dotted)" if failed else ""), fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -70,7 +70,10 @@ or from the extracted pump.
        0, 90, 180 and 270 degrees put its edges only at CLK edges.
      - CI runs the clean case and two edge positions, one at the strobe and one
        at the P1 rise.
-     - supply_ripple at each corner, and ``make supply_sweep`` (SWEEP).
+     - supply_ripple at each corner in CI, and ``make supply_sweep`` on the
+       extracted pump: shifts of -0.72 to 0.05 mV over ten edge positions at
+       tt, and 0.05 and -1.01 mV at ss_cold and ff_hot at the worst position
+       (corners page).
    * - R6
      - minor
      - Bench events on CLK edges make the first firing and the divide-by-eight
@@ -92,7 +95,9 @@ or from the extracted pump.
      - The input pair is at least 40 um^2 a device, in moderate or strong
        inversion.
      - comparator_offset, 40 fixed-seed samples. The trip point of divider
-       and comparator together is bounded by the trip bench (TRIP).
+       and comparator together is a row of trip_mismatch (40 samples at tt,
+       mean and 3 sigma within 45 mV): sigma 4.68 mV while designing
+       (stress page).
    * - R9
      - minor
      - Enable's run time and the strobe path's current were under-counted.
@@ -134,8 +139,11 @@ or from the extracted pump.
        still simulate the schematic pump.
      - Only leaf cells are listed. The frame includes the top level, and
        oramp_pump is listed with its layout and capacitance extraction.
-     - The cells file of every run of signoff/oramp.toml starts with
-       "oramp_pump, extracted by Magic" (OPEN: read in the full CI run).
+     - The clean-clone CI run of commit 1f11c9a: the cells file of every run
+       of regulation_fast, regulation_slow, enable, supply_ripple and
+       stress_loaded, at each corner, and of the planted divider fault,
+       begins "oramp_pump, extracted by Magic", and the report's notes list
+       only the other blocks as simulated from SPICE.
    * - L4
      - minor
      - The automatic mode's slow threshold may let 4 uA at ss_cold chatter.
@@ -145,7 +153,8 @@ or from the extracted pump.
      - minor
      - Forcing FIRE open loop would need a test pin in the product.
      - The stress bench raises VREF to VDD in the bench.
-     - The open-loop case of the stress run (STRESS).
+     - The open-loop case of ``make stress`` (stress_open at ff_hot,
+       extracted pump, stress page).
    * - F1
      - blocker
      - The bench frame instantiated the top cell, which was listed, so a
@@ -154,22 +163,27 @@ or from the extracted pump.
      - Same as L3.
    * - F2
      - major
-     - The boost capacitor carried 5.1 to 5.5 V regulated, over the 5.0 V for
+     - The boost capacitor was estimated to carry 5.1 to 5.5 V regulated, over the 5.0 V for
        which the kit's documentation (Device Details, MiM Capacitor) states
        the MIM model valid.
      - The boost capacitor is two 30 um units in series. Their midpoint has
        no DC path, so the benches set its charge by an initial condition.
-     - The stress rows (STRESS).
+     - The stress rows of stress_loaded at every corner and stress_idle at
+       ff_hot in CI, and ``make stress``, which adds ss at -40 C and 1.98 V:
+       each boost MIM at most 2.37 V and every MIM at most 4.54 V regulated on
+       the extracted pump. With the loop open at ff_hot the output capacitor,
+       the third flying capacitor and the feed-forward MIM exceed 5.0 V
+       (stress page and the pending list).
    * - F3
      - major
      - A 1 ns plate overlap takes ss_cold below the trip.
-     - The overlap is held at 0 to 0.55 ns and is never negative. The delay
-       devices were shortened from L of 0.3 to 0.25 um, because the longest
-       overlap at ff_hot was 0.552 ns.
+     - The overlap is held at 0 to 0.55 ns and is never negative. Fixed delay
+       inverters missed the bound at 105 C and 1.62 V (0.676 ns), so each
+       pair's last NMOS now waits for replicas of the other pair's last
+       stages (design notes).
      - clkgen rows plate_overlap_min, plate_overlap_max and plates_both_low
-       at every corner: 0.16 to 0.40 ns at ss_cold, 0.32 to 0.48 ns at tt,
-       0.41 to 0.52 ns at ff_hot (``signoff sim`` while designing); the
-       crossings (CROSS).
+       at every corner in CI; ``make crossings``: 0.112 to 0.493 ns over the
+       five crossings, never both low (corners page).
    * - F4
      - major
      - An automatic slow threshold of 3 firings in 64 never leaves fast mode

@@ -173,10 +173,13 @@ run of the sign-off run's ss_cold deck, with the four capacitors reduced by
 Sign-off
 --------
 
-``signoff run signoff/oramp_pump.toml``, run on commit 1e2fd85, passes: Magic's and KLayout's DRC
-find no error, LVS matches (15 nets, 19 devices after parallel devices are
-merged), and pump_loaded simulates the extracted netlist at each corner, as
-the cells file of each corner's run shows.
+``signoff run signoff/oramp_pump.toml`` passes in the clean-clone CI run of
+commit 1f11c9a: Magic's and KLayout's DRC find no error, LVS matches (15 nets,
+19 devices after parallel devices are merged, counted in the earlier run of
+commit 1e2fd85), and pump_loaded simulates the extracted netlist at each
+corner, as the cells file of each corner's run shows. The clock generator
+that drives the plates in pump_loaded changed between the two runs, so the
+earlier figures are kept beside the CI run's.
 
 .. list-table::
    :header-rows: 1
@@ -185,18 +188,22 @@ the cells file of each corner's run shows.
      - tt
      - ss_cold
      - ff_hot
-   * - extracted pump
+   * - extracted pump, CI run of 1f11c9a
+     - 6.078
+     - 5.249
+     - 6.895
+   * - extracted pump, run of 1e2fd85, earlier clock generator
      - 6.085
      - 5.294
      - 6.898
-   * - schematic, ``signoff sim ... --schematic``
+   * - schematic, earlier clock generator, ``signoff sim ... --schematic``
      -
      - 5.309
      -
 
 The limit is at least 4.55 V at every corner. The schematic row has no wire
-estimates and no pocket diodes, so the 15 mV between the two rows is what the
-extraction adds at ss_cold.
+estimates and no pocket diodes, so the 15 mV between the last two rows is what
+the extraction adds at ss_cold.
 
 The planted fault ``tests/faults/pump_layout_body.patch`` ties the guard rings
 of D, MS and MN in every stage to the stage output. LVS catches it, because

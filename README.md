@@ -26,54 +26,80 @@ in eight (2.5 MHz).
 
 ## Results
 
-All figures below come from the schematic, simulated in ngspice with the
-kit's models. No block is drawn yet, so none comes from an extracted layout,
-and the rows that the specification binds on the extracted pump are met on the
-schematic pump only. The runs are `signoff sim signoff/oramp.toml BENCH
---corner CORNER`, each named in the table.
-
-Figures from `signoff run signoff/oramp.toml` in a run of .ci/run on a clean clone of
-commit 264769f, schematic netlists at every corner (tt: tt, 1.8 V,
-27 C; ss_cold: ss, 1.62 V, -40 C, res and cap low; ff_hot: ff, 1.98 V, 105 C,
-res and cap high).
+Figures from `signoff run` in one run of `.ci/run` on a clean clone of commit
+1f11c9a, with an empty HOME. In every bench of the macro the pump is its
+Magic extraction (capacitance only): the cells file of each run, at each
+corner, begins "oramp_pump, extracted by Magic", and the report's notes list
+every other block as simulated from its SPICE netlist. Those other blocks
+are schematics with estimated wire loads. The values file of the sign-off
+run labels every row of the macro "schematic", because the rest of the macro
+is. Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap
+low) and ff_hot (ff, 1.98 V, 105 C, res and cap high).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| mean output, 40 uA, 20 MHz | 4.32 to 4.68 V | 4.5074 V | 4.5009 V | 4.5137 V | regulation_fast |
-| mean output, 4 uA, 2.5 MHz | 4.32 to 4.68 V | 4.5096 V | 4.5032 V | 4.5161 V | regulation_slow |
-| ripple, 40 uA, 20 MHz | at most 150 mV | 26.1 mV | 14.0 mV | 37.4 mV | regulation_fast |
-| enable to within 2 %, 40 uA | at most 15 us | 5.49 us | 8.24 us | 3.99 us | enable |
-| mean shift under 100 mV supply square | at most 30 mV | 0.54 mV | 0.74 mV | 0.22 mV | supply_ripple |
-| comparator offset sigma, 40 samples | at most 4 mV | 0.740 mV | | | comparator_offset |
-| supply current, 2.5 MHz, 4 uA | at most 80 uA | 40.6 uA | | | regulation_slow |
-| worst mean error after enable, fast then slow | at most 180 mV | 20.2 mV | 7.6 mV | 32.1 mV | enable |
-| efficiency, 40 uA, 20 MHz (stretch) | at least 40 % | 46.5 % | | | regulation_fast |
-| ripple at tt (stretch) | at most 75 mV | 26.1 mV | | | regulation_fast |
+| mean output, 40 uA, 20 MHz | 4.32 to 4.68 V | 4.5092 V | 4.5029 V | 4.5151 V | regulation_fast |
+| mean output, 4 uA, 2.5 MHz | 4.32 to 4.68 V | 4.5111 V | 4.5055 V | 4.5168 V | regulation_slow |
+| ripple, 40 uA, 20 MHz | at most 150 mV | 29.4 mV | 18.3 mV | 40.0 mV | regulation_fast |
+| enable to within 2 %, 40 uA | at most 15 us | 5.44 us | 7.49 us | 4.09 us | enable |
+| mean shift under 100 mV supply square | at most 30 mV | 0.59 mV | 1.56 mV | 1.13 mV | supply_ripple |
+| comparator offset sigma, 40 samples (schematic) | at most 4 mV | 0.740 mV | | | comparator_offset |
+| supply current, 2.5 MHz, 4 uA | at most 80 uA | 40.0 uA | | | regulation_slow |
+| worst mean error after enable, fast then slow | at most 180 mV | 21.5 mV | 9.3 mV | 33.4 mV | enable |
+| efficiency, 40 uA, 20 MHz (stretch) | at least 40 % | 47.5 % | | | regulation_fast |
+| ripple at tt (stretch) | at most 75 mV | 29.4 mV | | | regulation_fast |
 | model against transistors | at most 40 mV | not built | | | |
 | speed controller bench, reset test, flow | | not built | | | |
 
-The enable transient overshoots to about 4.58 V at tt and then relaxes
-through the load while the pump skips (doc/enable_tt.png). The output step of
-one firing, printed by the regulation benches in the same run, is 22.2, 9.8
-and 34.1 mV at tt, ss_cold and ff_hot at 40 uA and 20 MHz (regulation_fast),
-and 23.9, 11.7 and 35.7 mV at 4 uA and 2.5 MHz (regulation_slow).
+The project's own rows, in the same run:
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| firing density, 40 uA, 20 MHz | at most 0.6 | 0.148 | 0.288 | 0.094 | regulation_fast |
+| shortest plate overlap (schematic) | at least 0 ns | 0.256 ns | 0.141 ns | 0.343 ns | clkgen |
+| longest plate overlap (schematic) | at most 0.55 ns | 0.336 ns | 0.288 ns | 0.351 ns | clkgen |
+| both plates low (schematic) | 0 ns | 0 | 0 | 0 | clkgen |
+| largest gate voltage of a pump device, 40 uA | at most 5.5 V | 3.35 V | 3.15 V | 3.46 V | stress_loaded |
+| largest drain to source voltage, 40 uA | at most 10.5 V | 3.44 V | 3.37 V | 3.46 V | stress_loaded |
+| largest MIM voltage, 40 uA | at most 5.0 V | 4.52 V | 4.51 V | 4.53 V | stress_loaded |
+| largest gate, drain-source and MIM voltage, no load | 5.5, 10.5, 5.0 V | | | 3.46, 3.46, 4.54 V | stress_idle |
+| output trip point, mean less and plus 3 sigma, 40 samples (schematic) | within 45 mV of 4.50 V | -13.0, 15.1 mV | | | trip_mismatch |
+| pump alone, 40 uA, every cycle (signoff/oramp_pump.toml) | at least 4.55 V | 6.078 V | 5.249 V | 6.895 V | pump_loaded |
+
+The output step of one firing, printed by the regulation benches in the same
+run, is 25.1, 13.4 and 36.3 mV at tt, ss_cold and ff_hot at 40 uA and 20 MHz,
+and 26.9, 15.4 and 37.8 mV at 4 uA and 2.5 MHz. The enable transient at tt is
+plotted in doc/enable_tt.png (`make main`, extracted pump).
+
+`signoff run signoff/oramp_pump.toml` in the same run passes: Magic's and
+KLayout's DRC find nothing, LVS matches the schematic, and the extracted pump
+holds its row at every corner. The pump is 242.6 by 217.2 um
+(52 591 um^2).
+
+![pump layout](doc/oramp_pump_layout.png)
 
 The controller draws no current inside d_cosim, so the supply current leaves
-out its logic; no power estimate from the flow exists yet.
+out its logic; no power estimate from the flow exists yet. Pocket leakage to
+the substrate is left out of every extracted figure, because Magic extracts
+no deep n-well diode; the schematic gives 3.8 nA for the four pockets at
+ff_hot (doc/layout.rst).
 
-CPU time of one run (user time of `signoff sim` with one ngspice thread):
+Records made outside CI, each with its run named in its page:
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| enable | 9 min 55 s | 10 min 13 s | 8 min 45 s |
-| regulation_fast | 3 min 6 s | 3 min 59 s | 3 min 4 s |
-| regulation_slow | 7 min 49 s | 6 min 49 s | 6 min 43 s |
-| supply_ripple | 5 min 57 s | 7 min 37 s | 5 min 44 s |
-| comparator_offset | about 12.5 s a sample | | |
+| record | target | page |
+|---|---|---|
+| node capacitance sweep at ss_cold, before and after the switch change | `make node_sweep` | doc/design_notes.rst |
+| extracted node capacitance against the layout budget | `make node_cap` | doc/layout.rst |
+| switch gate drive and plate-gap sweep, extracted pump, ss_cold | `make gate_drive`, `make reverse_charge` | doc/design_review.rst |
+| each block's shortest bench at the five crossings | `make crossings` | doc/corners.rst |
+| supply edge moved across the clock cycle | `make supply_sweep` | doc/corners.rst |
+| device stress regulated and open loop, ff_hot and ss at -40 C, 1.98 V | `make stress` | doc/stress.rst |
 
-The tt runs of regulation_fast and regulation_slow were timed alone with
-/usr/bin/time, while up to four other ngspice runs shared the 8 cores; the
-others come from earlier runs of the same circuit.
+With the loop open (VREF at VDD in the bench, no load) at ff_hot, the output
+capacitor reaches 7.36 V, the third flying capacitor 5.84 V and the divider's
+feed-forward MIM 5.40 V, above the 5.0 V over which the kit's documentation
+(Device Details, MiM Capacitor) states the MIM model valid. The regulated
+cases stay under it, and the excess stands in the pending list.
 
 The sign-off command `signoff` is a tool that this project needs; it is
 installed on the project's machines and is not part of this repository. Its
@@ -94,14 +120,13 @@ The tests:
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it
 installs its packages, builds the RTL and the generated netlists, runs the
 tests, runs `signoff run` on each configuration in `signoff/` and prints the
-pending list. On 8 cores the run above took 21 min 35 s of wall time and
-127 min of CPU time (user and system, /usr/bin/time).
+pending list. On 8 cores the run above took 20 min 58 s of wall time and
+124.5 min of CPU time (user and system, /usr/bin/time).
 
 Other targets run one bench at one corner (`make regulation_fast
-CORNER=ss_cold`), the switch gate-drive run at ss_cold (`make gate_drive`) and
-the reverse-charge sweep of the plate gap at ss_cold (`make reverse_charge`)
-and the loaded pump at ss_cold with 2.5 pF more on n1, n2 and n3, run on a
-copy in build/margin (`make node_margin`).
+CORNER=ss_cold`), draw the pump (`make layout`, into build/layout, and
+`make layout_png` for its picture) and make the records in the table above.
+The sweeps run `JOBS` ngspice runs at once (2 unless set).
 
 ## Blocks
 
@@ -109,7 +134,7 @@ copy in build/margin (`make node_margin`).
 |---|---|
 | oramp_stage | one CTS stage: transfer switch (2 x 3 um), MN/MP gate-drive pair (NCP-2), start-up diode, 20 pF of cap_mim_m3_1 in 11 units, pocket on the stage input |
 | oramp_pump_out | output diode MD (4 x 10 um), nb charger and 0.9 pF boost capacitor (two MIMs in series), pocket on n3 |
-| oramp_pump | three stages and the output stage |
+| oramp_pump | three stages and the output stage; drawn by layout/oramp_pump.tcl from the kit's device generators |
 | oramp_clkgen | CLK buffer, FIRE AND ALLOW gating latch, phase generator, four plate drivers whose last NMOS waits for replicas of the other pair (plates overlap high, never both low), strobe delay |
 | oramp_comparator | resistor-biased NMOS preamplifier, StrongARM latch, SR latch |
 | oramp_divider | 33 over 12 segments of res_high_po (3.3 over 1.2 MOhm) with MIM feed-forward |
@@ -136,10 +161,13 @@ The divider and output capacitor netlists are typed out by
 
 ## Project
 
-cells/ holds one subcircuit a file, benches/ the ngspice decks and their
-Python post scripts, rtl/ the speed controller, oramp/ the measurement code,
-tests/ its tests (cases/ for the project's own inputs, faults/ for planted
-faults), signoff/ the configuration, the copy of the locked limits and the
-pending list, and doc/ the design notes and the design review.
+cells/ holds one subcircuit a file, layout/ the Magic script of the pump and
+the script of its picture, benches/ the ngspice decks and their Python post
+scripts (benches/crossings.toml adds the crossing corners), rtl/ the speed
+controller, oramp/ the measurement code, tests/ its tests (cases/ for the
+project's own inputs, faults/ for planted faults), signoff/ the two
+configurations (oramp.toml for the macro, oramp_pump.toml for the drawn
+pump), the copies of the locked limits and the pending list, and doc/ the
+design notes, the design review and the layout, corners and stress pages.
 
 The Python packages are numpy, matplotlib and pytest from PyPI.

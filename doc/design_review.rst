@@ -116,8 +116,8 @@ or from the extracted pump.
        node.
      - ``make node_sweep`` (schematic, tables in the design notes);
        ``make node_cap`` on the extraction (layout page); the firing_density
-       row of regulation_fast at every corner on the extracted pump, 0.279 at
-       ss_cold in ``signoff sim`` while designing.
+       row of regulation_fast at every corner on the extracted pump, 0.288 at
+       ss_cold in the clean-clone CI run of commit 1f11c9a.
    * - L1
      - minor
      - The switch topology was not named, so a reader could not place it in

@@ -140,8 +140,10 @@ crossings: rtl
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
 	  xargs -P$(JOBS) -n2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 -j 1 \
 	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; true'
-	python3 oramp/crossings.py build/crossings --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) \
-	  --table build/crossings/table.txt
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  table=build/crossings/$$bench.$$corner/spec/table.md; echo; echo "$$bench at $$corner"; echo; \
+	  if [ -s $$table ]; then cat $$table; else echo "no table, see build/crossings/$$bench.$$corner.log"; status=1; fi; \
+	done; done > build/crossings/tables.md; cat build/crossings/tables.md; exit $$status
 
 # supply edge across the cycle
 SWEEP_NS = 0 5 10 15 20 25 30 35 40 45

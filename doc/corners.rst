@@ -77,8 +77,11 @@ by the dc ratio (step_follow).
 
 Results from ``make crossings``, each run as ``signoff sim
 benches/crossings.toml BENCH --corner CROSSING``. The pump is the extracted
-pump, and every other block its schematic. The result column is signoff's
-verdict on the rows listed above.
+pump, and every other block its schematic. The table below was written from
+the row lines that signoff printed for each run, and its result column is
+signoff's verdict on the rows listed above. ``make crossings`` now collects
+signoff's own table of each run (spec/table.md in the run's folder) into
+``build/crossings/tables.md``, which carries the same figures and verdicts.
 
 ================  ===============  ===============  ===========================================================================================================  ======
 block             bench            crossing         figures                                                                                                      result

@@ -31,7 +31,7 @@ def test_known_loads():
     assert n1["ground"] == pytest.approx(40e-15)
     assert n1["across"] == pytest.approx(840e-15)
     assert n1["other"] == pytest.approx(22e-15)
-    nb = node_load(capacitors, "nb", "xo_nbm")
+    nb = node_load(capacitors, "nb", "nbm")
     assert (nb["total"], nb["ground"], nb["across"], nb["other"]) == pytest.approx((90e-15, 10e-15, 50e-15, 30e-15))
 
 

@@ -12,7 +12,7 @@ C6 n3 VSS 1.5e-13
 C7 n3 nb 30f
 C8 nb VSS
 + 10f
-C9 xo_nbm nb 50f
+C9 nbm nb 50f
 C10 n3 PL3 0.2p
 C11 VDD n1 7F
 C12 g1 VSS 9f

@@ -9,7 +9,9 @@ ren ens en 1k
 vslow slows 0 pwl(0 0 3.0125u 0 3.0135u {vdd})
 rslow slows slow 1k
 vauto auto 0 0
-xdut clk en slow auto allow mode vddm 0 oramp_speed
+vfire fires 0 {vdd}
+rfire fires fire 1k
+xdut clk en slow auto fire allow mode vddm 0 oramp_speed
 .include speed_logic.inc
 callow allow 0 20f
 cmode mode 0 20f

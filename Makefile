@@ -6,9 +6,7 @@ RUNS = build/signoff/oramp.sim
 
 .PHONY: all rtl passives test main enable regulation_fast regulation_slow supply_ripple \
 	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge node_margin node_sweep signoff ci clean \
-	stress
-
-	crossings supply_sweep
+	stress crossings supply_sweep load_step
 
 all: rtl test
 
@@ -74,6 +72,14 @@ node_sweep:
 	  echo "$$line" | tr ',' '\n' | sed 's/.*: //; s/^ *//' | \
 	    awk -F= -v added=$$added '{v[$$1]=$$2} END {printf "| %s | %s | %s | %s | %s |\n", added, v["vout_mean"], v["ripple_mv"], v["firing_density"], v["efficiency_pct"]}'; \
 	done
+
+# automatic mode through load steps between 4 and 40 uA, both extremes at once
+load_step: rtl
+	rm -rf build/load_step && mkdir -p build/load_step
+	for corner in ss_cold ff_hot; do \
+	  $(SIGNOFF) load_step --corner $$corner --out build/load_step/$$corner > build/load_step/$$corner.log 2>&1 & \
+	done; wait
+	@for corner in ss_cold ff_hot; do grep "^load_step $$corner:" build/load_step/$$corner.log || { echo "no figures at $$corner"; exit 1; }; done
 
 signoff: rtl
 	signoff run signoff/oramp.toml

@@ -166,3 +166,20 @@ def worst_deviation(values, reference):
         raise MeasureError("a value holds nan or inf")
     index = int(np.argmax(np.abs(values - reference)))
     return float(values[index] - reference), index
+
+
+def level_changes(t, v, level, start):
+    """Count of crossings of level, either way, after start."""
+    t, v = _series(t, v)
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:.6e} s is not inside the record ({t[0]:.6e} to {t[-1]:.6e} s)")
+    edges = np.concatenate([_crossings(t, v, level, upward=True), _crossings(t, v, level, upward=False)])
+    return int(np.count_nonzero(edges > start))
+
+
+def high_share(t, v, level, t0, t1):
+    """Share of the time from t0 to t1 that v spends at or above level."""
+    t, v = _series(t, v)
+    times, values = _span(t, v, t0, t1)
+    high = (values[1:] + values[:-1]) / 2 >= level
+    return float(np.sum(np.diff(times)[high]) / (t1 - t0))

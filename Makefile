@@ -160,3 +160,17 @@ supply_sweep: rtl
 	python3 oramp/sweep.py table build/supply_sweep --positions $(SWEEP_NS) --corners ss_cold ff_hot \
 	  --table build/supply_sweep/table.txt
 	python3 oramp/plot_sweep.py build/supply_sweep/table.txt doc/supply_sweep.png
+
+.PHONY: logic
+
+# speed controller: self-checking bench and reset test in Icarus; a run that stops before its
+# figure fails here, so that a crash never reads as a missing zero
+LOGIC = build/logic
+logic:
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $(LOGIC)/bench.vvp rtl/oramp_speed_tb.sv rtl/oramp_speed.sv
+	iverilog -g2012 -o $(LOGIC)/reset.vvp rtl/oramp_speed_reset_tb.sv rtl/oramp_speed.sv
+	vvp -n $(LOGIC)/bench.vvp > $(LOGIC)/bench.log; status=$$?; cat $(LOGIC)/bench.log; \
+	  test $$status -eq 0 && grep -q '^failures = [0-9][0-9]*$$' $(LOGIC)/bench.log
+	vvp -n $(LOGIC)/reset.vvp > $(LOGIC)/reset.log; status=$$?; cat $(LOGIC)/reset.log; \
+	  test $$status -eq 0 && grep -q '^reset_unknowns = [0-9][0-9]*$$' $(LOGIC)/reset.log

@@ -123,8 +123,9 @@ tests, runs `signoff run` on each configuration in `signoff/` and prints the
 pending list. On 8 cores the run above took 20 min 58 s of wall time and
 124.5 min of CPU time (user and system, /usr/bin/time).
 
-Other targets run one bench at one corner (`make regulation_fast
-CORNER=ss_cold`), draw the pump (`make layout`, into build/layout, and
+`make logic` compiles and runs the speed controller's self-checking
+testbench and its reset test in Icarus. Other targets run one bench at one
+corner (`make regulation_fast CORNER=ss_cold`), draw the pump (`make layout`, into build/layout, and
 `make layout_png` for its picture) and make the records in the table above.
 The sweeps run `JOBS` ngspice runs at once (2 unless set).
 

@@ -80,8 +80,11 @@ or from the extracted pump.
        phase depend on the corner.
      - Bench events fall a quarter period from CLK edges, and the controller
        releases its reset through two flops clocked by CLK.
-     - enable bench. The logic's reset test is not built yet and stands in the
-       pending list.
+     - enable bench, and the logic's reset test in Icarus on the RTL
+       (``signoff sim signoff/oramp.toml logic``, no analog corner): from
+       unknown flops at power-up and through 500 random resets with EN low
+       for half a period to four periods, ALLOW and MODE are never unknown
+       (reset_unknowns 0).
    * - R7
      - minor
      - The divider trips at 4.50 V and the error terms fall on both sides.

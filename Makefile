@@ -6,9 +6,7 @@ RUNS = build/signoff/oramp.sim
 
 .PHONY: all rtl passives test main enable regulation_fast regulation_slow supply_ripple \
 	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge node_margin node_sweep signoff ci clean \
-	stress
-
-	crossings supply_sweep
+	stress crossings supply_sweep flow
 
 all: rtl test
 
@@ -74,6 +72,10 @@ node_sweep:
 	  echo "$$line" | tr ',' '\n' | sed 's/.*: //; s/^ *//' | \
 	    awk -F= -v added=$$added '{v[$$1]=$$2} END {printf "| %s | %s | %s | %s | %s |\n", added, v["vout_mean"], v["ripple_mv"], v["firing_density"], v["efficiency_pct"]}'; \
 	done
+
+# the speed controller through the stock OpenROAD flow, with its figures
+flow:
+	flow/run.sh
 
 signoff: rtl
 	signoff run signoff/oramp.toml

@@ -75,7 +75,7 @@ node_sweep:
 
 # the speed controller through the stock OpenROAD flow, with its figures
 flow:
-	flow/run.sh
+	python3 flow/run.py
 
 signoff: rtl
 	signoff run signoff/oramp.toml

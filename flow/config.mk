@@ -10,7 +10,7 @@ export SYNTH_HDL_FRONTEND = slang
 
 # corners
 # the kit's nearest libraries to the supply and temperature range (1.62 to 1.98 V, -40 to 105 C); at
-# 1.60 V the cold ss library is slower than the hot one, by 0.24 ns on this design's worst path
+# 1.60 V the cold ss library is slower than the hot one, by 0.19 ns on this design's worst path
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -1,6 +1,6 @@
-# one library a session: with several loaded, openroad's slack for all but the first shifts by up
-# to 60 ps, so the slow and fast corners are timed apart and the typical library (1.8 V, 25 C)
-# serves the layout counts and the power estimate
+# one library a session: with several loaded, openroad's slack and power for all but the first
+# shift (by about 60 ps of slack here), so the slow and fast corners are timed apart and the typical
+# library (1.8 V, 25 C) serves the layout counts and the power estimate
 set corner $::env(FIGURES_CORNER)
 set libraries [dict create slow SLOW_LIB_FILES fast FAST_LIB_FILES typical LIB_FILES]
 if {![dict exists $libraries $corner]} {

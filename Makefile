@@ -6,7 +6,7 @@ RUNS = build/signoff/oramp.sim
 
 .PHONY: all rtl passives test main enable regulation_fast regulation_slow supply_ripple \
 	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge node_margin node_sweep signoff ci clean \
-	stress crossings supply_sweep load_step
+	stress crossings supply_sweep load_step flow
 
 all: rtl test
 
@@ -80,6 +80,10 @@ load_step: rtl
 	  $(SIGNOFF) load_step --corner $$corner --out build/load_step/$$corner > build/load_step/$$corner.log 2>&1 & \
 	done; wait
 	@for corner in ss_cold ff_hot; do grep "^load_step $$corner:" build/load_step/$$corner.log || { echo "no figures at $$corner"; exit 1; }; done
+
+# the speed controller through the stock OpenROAD flow, with its figures
+flow:
+	python3 flow/run.py
 
 signoff: rtl
 	signoff run signoff/oramp.toml

@@ -19,10 +19,10 @@ set_input_transition 0.6 [all_inputs]
 set_input_delay -clock clk -clock_fall -max 10.0 [get_ports fire]
 set_input_delay -clock clk -clock_fall -min 5.0 [get_ports fire]
 
-# slow and auto reach the state without a synchroniser, so the system changes them away from the
-# clk fall, a quarter period after the rise as the testbenches do
-set_input_delay -clock clk -max 12.5 [get_ports {slow auto_mode}]
-set_input_delay -clock clk -min 12.5 [get_ports {slow auto_mode}]
+# slow and auto_mode may change at any time and enter through two synchronising flops, so only
+# their wires to the first flop are bounded
+set_max_delay 25.0 -from [get_ports {slow auto_mode}]
+set_false_path -hold -from [get_ports {slow auto_mode}]
 
 # en is an asynchronous reset, released through two flops: only its wire to them is bounded
 set_max_delay 25.0 -from [get_ports en]

@@ -29,6 +29,19 @@ module oramp_speed #(
 
   assign run = sync[1];
 
+  // pin synchronisers
+  // slow and auto_mode come from logic on another clock, so each passes two flops before it is used
+  logic [1:0] slow_sync, auto_sync;
+  logic       slow_pin, auto_pin;
+
+  always_ff @(negedge clk) begin
+    slow_sync <= {slow_sync[0], slow};
+    auto_sync <= {auto_sync[0], auto_mode};
+  end
+
+  assign slow_pin = slow_sync[1];
+  assign auto_pin = auto_sync[1];
+
   // firing sample
   // the clock generator latches FIRE AND ALLOW at the same rising edge, so this is the pump's own decision
   logic fired;
@@ -57,7 +70,7 @@ module oramp_speed #(
     if (fired && firings <= FIRING_BITS'(SLOW_MAX_FIRINGS))
       firings_counted = firings + 1'b1;
 
-    if (auto_mode && auto_fast) begin
+    if (auto_pin && auto_fast) begin
       // fast: count firings over a window, then go slow if there were few
       if (window == WINDOW_BITS'(WINDOW_CYCLES - 1)) begin
         auto_fast_next = firings_counted > FIRING_BITS'(SLOW_MAX_FIRINGS);
@@ -65,7 +78,7 @@ module oramp_speed #(
         window_next    = window + 1'b1;
         firings_next   = firings_counted;
       end
-    end else if (auto_mode) begin
+    end else if (auto_pin) begin
       // slow: a run of firings in allowed slots goes back to fast
       auto_fast_next = 1'b0;
       streak_next    = streak;
@@ -78,7 +91,7 @@ module oramp_speed #(
       if (auto_fast_next) streak_next = '0;
     end
 
-    mode_next  = auto_mode ? auto_fast_next : !slow;
+    mode_next  = auto_pin ? auto_fast_next : !slow_pin;
     allow_next = mode_next || phase_next == 3'd0;
   end
 

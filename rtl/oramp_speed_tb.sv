@@ -31,6 +31,7 @@ module oramp_speed_tb;
   int model_phase;
   bit model_allow, model_mode;
   bit model_fired, model_raw_fire;
+  logic [1:0] slow_seen, auto_seen;
   int window_cycles, window_firings, window_blocked;
   int streak;
 
@@ -60,8 +61,8 @@ module oramp_speed_tb;
 
     model_phase = (model_phase + 1) % 8;
 
-    if (!auto_mode) begin
-      next_state     = slow ? PIN_SLOW : PIN_FAST;
+    if (!auto_seen[1]) begin
+      next_state     = slow_seen[1] ? PIN_SLOW : PIN_FAST;
       window_cycles  = 0;
       window_firings = 0;
       window_blocked = 0;
@@ -119,11 +120,14 @@ module oramp_speed_tb;
     end
   end
 
+  // the pins act two falls after they are first sampled, whatever EN does
   always @(negedge clk) begin
     if (en === 1'b1) begin
       if (released_falls < 2) released_falls++;
       else model_update();
     end
+    slow_seen = {slow_seen[0], slow};
+    auto_seen = {auto_seen[0], auto_mode};
   end
 
   // comparison, 1 ns after every clock edge

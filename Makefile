@@ -6,7 +6,7 @@ RUNS = build/signoff/oramp.sim
 
 .PHONY: all rtl passives test main enable regulation_fast regulation_slow supply_ripple \
 	comparator_offset comparator_tran clkgen speed gate_drive reverse_charge node_margin node_sweep signoff ci clean \
-	stress crossings supply_sweep load_step flow
+	stress crossings supply_sweep load_step flow offset_histogram
 
 all: rtl test
 
@@ -80,6 +80,11 @@ load_step: rtl
 	  $(SIGNOFF) load_step --corner $$corner --out build/load_step/$$corner > build/load_step/$$corner.log 2>&1 & \
 	done; wait
 	@for corner in ss_cold ff_hot; do grep "^load_step $$corner:" build/load_step/$$corner.log || { echo "no figures at $$corner"; exit 1; }; done
+
+# comparator offset over 40 mismatch samples at tt, as a histogram
+offset_histogram:
+	$(SIGNOFF) comparator_offset --corner tt --samples 40 -j $(JOBS) --out build/offset
+	python3 oramp/plot_offset.py build/offset/spec/comparator_offset doc/offset_histogram.png
 
 # the speed controller through the stock OpenROAD flow, with its figures
 flow:

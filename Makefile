@@ -80,6 +80,8 @@ load_step: rtl
 	  $(SIGNOFF) load_step --corner $$corner --out build/load_step/$$corner > build/load_step/$$corner.log 2>&1 & \
 	done; wait
 	@for corner in ss_cold ff_hot; do grep "^load_step $$corner:" build/load_step/$$corner.log || { echo "no figures at $$corner"; exit 1; }; done
+	python3 oramp/plot_load_step.py doc/load_step.png \
+	  $(foreach corner,ss_cold ff_hot,$(corner)=build/load_step/$(corner)/spec/load_step/$(corner)/load_step.txt)
 
 # comparator offset over 40 mismatch samples at tt, as a histogram
 offset_histogram:

@@ -353,3 +353,48 @@ probe names only for a drawn cell that the deck instantiates itself, not one
 inside the included top level. The switch gates (g1 to g3) and the boost
 midpoint (nbm) are now nets of oramp_pump itself, with the same names in the
 schematic and the extraction.
+
+Speed controller: raw FIRE hidden by the allowed slots
+------------------------------------------------------
+
+Counting raw FIRE instead of FIRE AND ALLOW shows only in a fast window that
+opens in a cycle with ALLOW low, that is the first cycle after reset or the
+cycle in which AUTO takes effect during pin slow mode, because ALLOW is 1 in
+fast mode and the slow-mode streak looks at allowed slots only. The
+testbench therefore plans a firing in that blocked first cycle within windows
+of exactly 4 to 7 allowed firings, and the planted fault of that kind gives
+1335 mismatches (``make logic`` on a patched copy).
+
+Speed controller: unknown check in Icarus
+-----------------------------------------
+
+``$isunknown({allow, mode})`` returned 1 for a known 0 and 1 under Icarus 13,
+so the first reset test counted every sample as unknown. Each bit is now
+compared alone with ``=== 1'b0`` and ``=== 1'b1``.
+
+Speed controller: pins from another clock
+-----------------------------------------
+
+The first automatic controller used SLOW and AUTO straight in the next-state
+logic of ALLOW and MODE, and its constraints had to assume that the system
+changes them a quarter period after the CLK rise. They come from logic on
+another clock, so each now passes two flops on the CLK fall before it is
+used, and the flow bounds only their wire to the first flop. A pin change
+takes effect two falls later. The flow's power estimate rose from 14.5 to
+17.4 uA with the four flops.
+
+Flow: one library a session
+---------------------------
+
+With the slow and fast libraries loaded in one OpenROAD session, the slack
+and power of every library after the first moved (10.468 ns setup alone
+against 10.405 ns loaded second, 14.20 against 14.45 uA). ``flow/run.py``
+now times each corner in a session of its own. At 1.60 V the kit's cold ss
+library is slower than its hot one on this design (0.19 ns on the worst
+path), so it is the slow corner. ``sta::max_fanout_violation_count`` crashed
+OpenROAD when it was the first fanout check of a session, so the figure
+script runs ``report_check_types -max_fanout`` first. Left free, the clock
+tree used three clkbuf_16 for twenty flops, and the estimate was 18.8 uA;
+the tree is now limited to clkbuf_4. The stock flow writes a scratch file into
+its current folder, so it is run from build/flow with its own makefile named,
+never from the installed flow's folder.

@@ -160,3 +160,29 @@ supply_sweep: rtl
 	python3 oramp/sweep.py table build/supply_sweep --positions $(SWEEP_NS) --corners ss_cold ff_hot \
 	  --table build/supply_sweep/table.txt
 	python3 oramp/plot_sweep.py build/supply_sweep/table.txt doc/supply_sweep.png
+
+# cycle model records: parameters from a model bench run at each corner (kept until
+# build/model is removed), transistor points from regulation_fast and regulation_slow runs
+MODEL_CORNERS = tt ss_cold ff_hot
+.PHONY: model_runs load_sweep mode_switch
+model_runs: rtl
+	mkdir -p build/model
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P$(JOBS) -I{} sh -c \
+	  'test -s build/model/{}/spec/model/{}/model_parameters.json || \
+	   $(SIGNOFF) model --corner {} --out build/model/{} > build/model/{}.log 2>&1; true'
+	@for corner in $(MODEL_CORNERS); do \
+	  test -s build/model/$$corner/spec/model/$$corner/model_parameters.json || \
+	    { echo "no model parameters at $$corner, see build/model/$$corner.log"; exit 1; }; \
+	done
+
+load_sweep: model_runs
+	mkdir -p build/load_sweep
+	for bench in regulation_fast regulation_slow; do for corner in $(MODEL_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P$(JOBS) -n2 sh -c 'test -s build/load_sweep/$$0.$$1/spec/$$0/$$1/regulation.txt || \
+	    $(SIGNOFF) $$0 --corner $$1 --out build/load_sweep/$$0.$$1 > build/load_sweep/$$0.$$1.log 2>&1; true'
+	python3 oramp/model_records.py load_sweep build/model build/load_sweep \
+	  --png doc/load_sweep.png --table build/load_sweep/table.md
+
+mode_switch: model_runs
+	mkdir -p build/mode_switch
+	python3 oramp/model_records.py mode_switch build/model --png doc/mode_switch.png --table build/mode_switch/table.md

@@ -279,11 +279,14 @@ class Record:
 
 
 def regulate(pump_parameters, loop, load, halves, enable_at=0.2125e-6, slow=lambda t: False, auto=lambda t: False,
-             vout=4.5, nodes=None):
-    """The macro from t = 0 (CLK rising), half cycle by half cycle. load(t) returns a load function."""
+             vout=4.5, nodes=None, thresholds=None):
+    """The macro from t = 0 (CLK rising), half cycle by half cycle. load(t) returns a load function.
+
+    thresholds, when given, replace the controller's WINDOW_CYCLES, SLOW_MAX_FIRINGS and FAST_RUN.
+    """
     p = pump_parameters
     pump = Pump(p, vout, loop.cout, nodes)
-    controller = SpeedController()
+    controller = SpeedController(*(thresholds or ()))
     rng = np.random.default_rng(loop.seed)
     half_period = p.period / 2
     fire = False

@@ -29,7 +29,7 @@ DENSITY_HALVES = 4000
 DENSITY_SKIP = 20e-6
 
 # mode against a fixed load, from fast, with the RTL's slow threshold and one lower
-SCAN_UA = (2, 4, 6, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48)
+SCAN_UA = tuple(range(1, 49))
 SCAN_HALVES = 16000
 SCAN_SETTLE = 100e-6
 SCAN_SLOW_MAX = (model.SLOW_MAX_FIRINGS, model.SLOW_MAX_FIRINGS - 1)
@@ -142,8 +142,8 @@ def mode_switch(arguments):
     figure, axes = plt.subplots(len(CORNERS), 1, figsize=(6, 6.5), sharex=True)
     rows = ["| corner | firings in 64 cycles at 4 uA | at 40 uA | mode changes per segment | mode at each segment end |",
             "|---|---|---|---|---|"]
-    scan = ["| corner | slow after at most | " + " | ".join(f"{current} uA" for current in SCAN_UA) + " |",
-            "|---|---|" + "---|" * len(SCAN_UA)]
+    scan = ["| corner | slow after at most | highest steady slow load (uA) | lowest steady fast load (uA) | loads that change mode after 100 us (changes) |",
+            "|---|---|---|---|---|"]
     for axis, corner in zip(axes, CORNERS):
         pump, loop = parameters(Path(arguments.runs) / corner / "spec" / "model" / corner / "model_parameters.json")
         light = firings_per_window(pump, loop, 4e-6)
@@ -167,18 +167,22 @@ def mode_switch(arguments):
 
         for slow_max in SCAN_SLOW_MAX:
             thresholds = (model.WINDOW_CYCLES, slow_max, model.FAST_RUN)
-            cells = []
+            slow_loads, fast_loads, chatter = [], [], []
             for current in SCAN_UA:
                 held_record = model.regulate(pump, loop, current_load(current * 1e-6), SCAN_HALVES, auto=lambda t: True,
                                              nodes=(pump.vdd, 4.1, 4.1, 5.5), thresholds=thresholds)
                 changes = mode_changes(held_record, SCAN_SETTLE, np.inf)
-                cells.append(f"{'fast' if held_record.mode[-1] else 'slow'} {changes}")
-            scan.append(f"| {corner} | {slow_max} | " + " | ".join(cells) + " |")
+                if changes:
+                    chatter.append(f"{current} ({changes})")
+                else:
+                    (fast_loads if held_record.mode[-1] else slow_loads).append(current)
+            scan.append(f"| {corner} | {slow_max} | {max(slow_loads, default='none')} | {min(fast_loads, default='none')} | "
+                        f"{', '.join(chatter) or 'none'} |")
     axes[-1].set_xlabel("time (us)")
     axes[0].set_title("model, AUTO = 1, load steps between 40 and 4 uA", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.png, dpi=80)
-    text = "\n".join(rows) + "\n\nmode and mode changes after 100 us, 400 us from fast\n\n" + "\n".join(scan) + "\n"
+    text = "\n".join(rows) + f"\n\nfixed loads of 1 to 48 uA, 400 us from fast\n\n" + "\n".join(scan) + "\n"
     Path(arguments.table).write_text(text)
     print(text)
 

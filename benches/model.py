@@ -22,7 +22,8 @@ REGULATION_OHM = 112.5e3
 REGULATION_HALVES = 1000
 REGULATION_SKIP = 2e-6
 ENABLE_AT = 0.2125e-6
-START_NODES = (None, 4.1, 4.1, 5.5)
+# n2, n3 and nb as the deck's .ic sets them, n1 at VDD
+START_NODES = (4.1, 4.1, 5.5)
 
 
 def setting(name):
@@ -84,7 +85,7 @@ def model_figures(folder, header, netlist, vdd, vref):
     measured = regulation_figures(Path(folder), REGULATION_SKIP, extract.PERIOD, vdd)
     loop = model.LoopParameters(cout=caps["cout"], divider=divider, tap=tap, vref=vref, offset=offset, noise=sigma, seed=1)
     record = model.regulate(parameters, loop, lambda t: model.resistive(REGULATION_OHM), REGULATION_HALVES,
-                            enable_at=ENABLE_AT, vout=4.5, nodes=(vdd, *START_NODES[1:]))
+                            enable_at=ENABLE_AT, vout=4.5, nodes=(vdd, *START_NODES))
     mean = model.window_mean(record, REGULATION_SKIP, extract.PERIOD)
 
     # the parameters, for the load sweep and mode-switch records made outside ci

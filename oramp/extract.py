@@ -20,9 +20,9 @@ PUMP_LOAD_F = 100e-12
 
 def capacitances(folder, header, netlist):
     """Flying and boost capacitance from the netlist's MIMs, step ratios and Cout from an ac run."""
+    stages, (top, bottom) = blocks.flying_units(blocks.mim_units(netlist))
     text = blocks.simulate(BENCHES / "model_ac.sp", folder, header, netlist, "model_ac")
     values = blocks.printed(text, ["ratio1", "ratio2", "ratio3", "ratio_boost", "unit_f", "cout_f"])
-    stages, (top, bottom) = blocks.flying_units(blocks.mim_units(netlist))
     unit = values["unit_f"]
     flying = tuple(count * unit + blocks.plate_capacitance(netlist, f"n{k}", f"pl{k}")
                    for k, count in enumerate(stages, start=1))

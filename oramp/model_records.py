@@ -110,10 +110,11 @@ def load_sweep(arguments):
             rows.append(f"| {corner} | transistors, {bench} | {current} | {mean:.4f} | {ripple:.1f} |")
 
     top.set_ylabel("mean VOUT (V)")
-    top.set_ylim(4.0, 4.7)
+    top.set_ylim(4.4, 4.6)
     top.legend(fontsize=7, ncol=2)
     top.grid(alpha=0.3)
     bottom.set_ylabel("ripple (mV p-p)")
+    bottom.set_ylim(0, 150)
     bottom.set_xlabel("load (uA), divider current in addition")
     bottom.grid(alpha=0.3)
     top.set_title("model (lines) and transistors (circles 20 MHz, squares 2.5 MHz)", fontsize=9)

@@ -48,7 +48,7 @@ low) and ff_hot (ff, 1.98 V, 105 C, res and cap high).
 | worst mean error after enable, fast then slow | at most 180 mV | 21.5 mV | 9.3 mV | 33.4 mV | enable |
 | efficiency, 40 uA, 20 MHz (stretch) | at least 40 % | 47.5 % | | | regulation_fast |
 | ripple at tt (stretch) | at most 75 mV | 29.4 mV | | | regulation_fast |
-| model against transistors | at most 40 mV | not built | | | |
+| model against transistors | at most 40 mV | not in a CI run yet; 0.02, 0.30 and 0.39 mV from `signoff sim` (doc/model.rst) | | | |
 | speed controller bench, reset test, flow | | not built | | | |
 
 The project's own rows, in the same run:
@@ -94,6 +94,8 @@ Records made outside CI, each with its run named in its page:
 | each block's shortest bench at the five crossings | `make crossings` | doc/corners.rst |
 | supply edge moved across the clock cycle | `make supply_sweep` | doc/corners.rst |
 | device stress regulated and open loop, ff_hot and ss at -40 C, 1.98 V | `make stress` | doc/stress.rst |
+| model: mean output and ripple against load, both speeds | `make load_sweep` | doc/model.rst |
+| model: automatic mode under load steps and at fixed loads | `make mode_switch` | doc/model.rst |
 
 With the loop open (VREF at VDD in the bench, no load) at ff_hot, the output
 capacitor reaches 7.36 V, the third flying capacitor 5.84 V and the divider's

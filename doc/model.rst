@@ -279,10 +279,11 @@ benches' own post script.
      - 4.5159, 41.7; 4.5168, 41.1
      - 52
 
-In fast mode the model holds the mean within 8 mV of the trip point from 0 to
+In fast mode the model holds the mean between 4.498 and 4.519 V from 0 to
 80 uA at every corner. Slow mode drops out above the load that one firing in
 eight cycles can carry. The model's ripple is the spread of its half-cycle
-values and means, so it reads 1 to 2.5 mV above the transistors' peak to peak.
+values and means, and lies within 2.5 mV of the transistors' peak to peak at
+the six transistor points.
 
 Automatic mode
 --------------

@@ -230,6 +230,15 @@ signoff/oramp.toml model_capacity``). The model bench took 5.75, 6.28 and
 5.38 CPU-minutes at tt, ss_cold and ff_hot, most of it in the regulation_fast
 transient.
 
+The planted fault half_flying_array draws the third stage's flying
+capacitor with 5 of its 11 units. On the patched copy the model_capacity bench
+gives 198.6, 102.2 and 309.1 uA at tt, ss_cold and ff_hot (C3 of 8.69 pF at
+ss_cold), so the capacity row at 48 uA does not catch it, and the fault
+stands in the pending list. The clean pump carries about three times the
+row's current at ss_cold. With the model's ss_cold parameters the capacity
+falls below 48 uA only when one array keeps one or two units, or all three
+keep four.
+
 Noise estimate
 --------------
 

@@ -224,11 +224,11 @@ Both means are taken from the first firing after 2 us to the last. The
 transistors' every-cycle outputs agree with the pump_loaded figures of the
 CI run (6.078, 5.249 and 6.895 V), since the model bench's deck is the same
 circuit. The capacity row is held by the model_capacity bench, which repeats
-only the ac and every-cycle runs and fits Qr again, in about one CPU-minute a
-corner (141.57 uA at ss_cold and 419.91 uA at ff_hot from ``signoff sim
-signoff/oramp.toml model_capacity``). The model bench took 5.75, 6.28 and
-5.38 CPU-minutes at tt, ss_cold and ff_hot, most of it in the regulation_fast
-transient.
+only the ac and every-cycle runs and fits Qr again. ``signoff sim
+signoff/oramp.toml model_capacity`` gives 272.65, 141.57 and 419.91 uA at
+tt, ss_cold and ff_hot in 0.89 to 0.98 CPU-minutes a corner. The model bench
+took 5.75, 6.28 and 5.38 CPU-minutes at tt, ss_cold and ff_hot, most of it in
+the regulation_fast transient.
 
 The planted fault half_flying_array draws the third stage's flying
 capacitor with 5 of its 11 units. On the patched copy the model_capacity bench

@@ -15,7 +15,7 @@ import numpy as np
 
 # speed controller thresholds, as the parameter defaults of rtl/oramp_speed.sv
 WINDOW_CYCLES = 64
-SLOW_MAX_FIRINGS = 5
+SLOW_MAX_FIRINGS = 4
 FAST_RUN = 3
 PHASES = 8
 

@@ -2,7 +2,7 @@
 
 module oramp_speed #(
   parameter int WINDOW_CYCLES    = 64,
-  parameter int SLOW_MAX_FIRINGS = 5,
+  parameter int SLOW_MAX_FIRINGS = 4,
   parameter int FAST_RUN         = 3
 ) (
   input  logic clk,

@@ -195,7 +195,7 @@ def test_quiet_window_goes_slow():
     assert modes[63:] == [False] * 7
 
 
-@pytest.mark.parametrize("firings, slow", [(5, True), (6, False)])
+@pytest.mark.parametrize("firings, slow", [(4, True), (5, False)])
 def test_window_threshold_both_sides(firings, slow):
     # ALLOW is still low in the first cycle after the release, so firing starts in the second
     fires = [1 <= k <= firings for k in range(64)]

@@ -329,9 +329,13 @@ in fast mode.
 
 .. image:: mode_switch.png
 
-At fixed loads the RTL's rule (slow after at most 5 firings in 64 cycles)
-changes mode again and again over a band of loads at every corner, and at
-ff_hot the band reaches 40 uA:
+The slow threshold was chosen from these records. The window goes slow when
+the firings fill at most SLOW_MAX_FIRINGS of 64 cycles, which in slow mode
+fills up to SLOW_MAX_FIRINGS x 8 / 64 of the allowed slots. A regular pattern
+that fills more than about 2/3 of the slots holds three firings in a row and
+returns to fast. With 5 (0.63 of the slots) the two rules nearly meet, and at
+fixed loads the model changed mode again and again over a band of loads at
+every corner, a band that reached 40 uA at ff_hot:
 
 .. list-table::
    :header-rows: 1
@@ -372,17 +376,15 @@ ff_hot the band reaches 40 uA:
      - 34
      - none
 
-The window goes slow when the firings fill at most 5 of 64 cycles, which in
-slow mode fills up to 5 x 8 / 64 = 0.63 of the allowed slots. A regular
-pattern that fills more than about 2/3 of the slots holds three firings in a
-row and returns to fast, so the two rules nearly meet. With at most 4 firings
-the slow mode fills at most half the slots, and no fixed load from 1 to 48 uA
-changes mode after the first 100 us at any corner, while 40 uA stays fast
-(6.0 firings at ff_hot) and 4 uA goes slow (2.4 firings at ss_cold).
-SLOW_MAX_FIRINGS of 4, with WINDOW_CYCLES of 64 and FAST_RUN of 3, therefore
-meets both loads at every corner without chatter in the model.
-rtl/oramp_speed.sv still has 5. These are model records, and no transistor
-run has been made with either value.
+With at most 4 firings the slow mode fills at most half the slots, no fixed
+load from 1 to 48 uA changes mode after the first 100 us at any corner, 40 uA
+stays fast (6.0 firings at ff_hot) and 4 uA goes slow (2.4 firings at
+ss_cold). rtl/oramp_speed.sv therefore has SLOW_MAX_FIRINGS of 4, with
+WINDOW_CYCLES of 64 and FAST_RUN of 3. The rows for 5 come from the
+``make mode_switch`` run made while the RTL still had 5; the present target
+scans the RTL's value and the one below it (3 holds no chatter either, with
+the same margins one firing lower). On transistors the auto benches check
+the two loads at every corner on the extracted pump (README).
 
 Limits of the model
 -------------------

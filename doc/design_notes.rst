@@ -398,3 +398,58 @@ tree used three clkbuf_16 for twenty flops, and the estimate was 18.8 uA;
 the tree is now limited to clkbuf_4. The stock flow writes a scratch file into
 its current folder, so it is run from build/flow with its own makefile named,
 never from the installed flow's folder.
+
+Model: returned charge against the output drop
+----------------------------------------------
+
+The charge returned at the plate edges and a constant drop of the output
+device lower every every-cycle output alike, so a fit of both to two loads is
+degenerate. Vd is measured from the 80 uA waveform (n3 less VOUT at the end of
+the firing) and only the returned charge is fitted. Fitting an output-device
+resistance or a scale on Rsw had no solution either, because the transistor
+pump's spread between 10 and 80 uA (625 mV at ss_cold) is smaller than the
+model's even with ideal switches (637 mV).
+
+Model: no settled output without load
+-------------------------------------
+
+Without load the every-cycle output creeps up on the output device's
+subthreshold current and was still rising 14 mV over the last cycles of a
+10 us run at tt. The light fit point is 10 uA (450 kOhm) instead.
+
+Model: input-referred noise of a clocked comparator
+---------------------------------------------------
+
+``inoise_total`` of the preamplifier read 440 uV at tt, because the input
+pair's noise referred to the input stays flat up to 10 GHz while the gain
+falls. The estimate is now the output noise divided by the low-frequency gain
+(12.7 at tt), 206 uV at FB. ngspice uses KLU by default here, so the noise deck
+sets ``option sparse``.
+
+Model: paths in sim_args
+------------------------
+
+ngspice lowers the case of a path given in d_cosim's ``sim_args``, so the
+model bench links the compiled controller into its own run folder, as the
+sign-off tool does for decks.
+
+Speed controller: chatter with a slow threshold of 5
+----------------------------------------------------
+
+With slow after at most 5 firings in 64 cycles, slow mode could fill up to
+0.63 of the allowed slots, close to the 2/3 at which a regular pattern holds
+three firings in a row and returns to fast. The model's mode-switch record
+changed mode again and again at fixed loads at every corner, at 36 to 40 uA
+at ff_hot among them. SLOW_MAX_FIRINGS is now 4, and no fixed load from 1 to
+48 uA changes mode in the model (model page).
+
+Faults: half a flying array is within the margin
+------------------------------------------------
+
+The third stage's array drawn with 5 of its 11 units lowers the model's
+capacity into 4.50 V only to 198.6, 102.2 and 309.1 uA at tt, ss_cold and
+ff_hot, above the 48 uA row, because the extracted pump delivers about three
+times the row's current. The fault stays planted and listed as not caught. A
+second fault, the PL3 driver fed from phase2_n, takes the capacity at ss_cold
+to 0 (``signoff sim ... model_capacity --corner ss_cold`` on a patched copy),
+and the row catches it.

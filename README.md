@@ -158,8 +158,8 @@ The divider and output capacitor netlists are typed out by
 | CLK | input | 20 MHz pump clock |
 | VREF | input | 1.2 V comparator reference |
 | EN | input | 1 runs the pump; 0 holds P1 low and P2 high and resets the controller |
-| SLOW | input | 1 selects 2.5 MHz |
-| AUTO | input | reserved for the automatic mode, which is not built yet |
+| SLOW | input | with AUTO = 0, 1 selects 2.5 MHz |
+| AUTO | input | 1 lets the speed controller choose the speed from the firings |
 | MODE | output | 1 while the pump runs at 20 MHz |
 
 ## Project

@@ -36,11 +36,15 @@ or from the extracted pump.
      - major
      - The charge per firing is C((1+3a)VDD - VOUT - Vd)/3, far below the
        plan's figure, so a skip-count threshold never leaves fast mode.
-     - Automatic thresholds are firing densities counted on FIRE AND ALLOW.
-       Cout stays 500 pF.
-     - The step of one firing is printed by regulation_fast and
-       regulation_slow (22.2 and 23.9 mV at tt). The automatic mode and its
-       bench are not built yet and stand in the pending list.
+     - Automatic thresholds are firing densities counted on FIRE AND ALLOW:
+       slow after at most 4 firings in 64 cycles, fast after 3 in a row in
+       allowed slots. Cout stays 500 pF.
+     - The step of one firing, printed by regulation_fast and
+       regulation_slow (25.1 and 26.9 mV at tt in the CI run of
+       31902dc). The auto benches at 4 and 40 uA at every corner on the
+       extracted pump, rows in CI: fast at 40 uA, slow at 4 uA, no mode
+       change after the first 10 us. The model's firing density at 40 uA
+       lies within 0.003 of the transistors' at each corner (doc/model.rst).
    * - R3
      - major
      - With both plates low in the gap, a switch that was on conducts its
@@ -106,7 +110,10 @@ or from the extracted pump.
      - Enable's run time and the strobe path's current were under-counted.
      - Enable runs 35 us fast and 40 us slow, and its tt run was timed first.
        The strobe path is in the clock generator's budget.
-     - CPU times in the README. regulation_slow idd_ua at tt.
+     - CPU and wall time of the CI run in the README. regulation_slow
+       idd_ua at tt. The controller's current is the flow's estimate,
+       17.2 and 16.8 uA in fast and slow mode (flow bench, CI run of
+       31902dc).
    * - S1
      - major
      - With 2.5 pF more on each of n1, n2 and n3, the first pump stopped
@@ -120,7 +127,7 @@ or from the extracted pump.
      - ``make node_sweep`` (schematic, tables in the design notes);
        ``make node_cap`` on the extraction (layout page); the firing_density
        row of regulation_fast at every corner on the extracted pump, 0.288 at
-       ss_cold in the clean-clone CI run of commit 1f11c9a.
+       ss_cold in the clean-clone CI run of commit 31902dc.
    * - L1
      - minor
      - The switch topology was not named, so a reader could not place it in
@@ -142,16 +149,22 @@ or from the extracted pump.
        still simulate the schematic pump.
      - Only leaf cells are listed. The frame includes the top level, and
        oramp_pump is listed with its layout and capacitance extraction.
-     - The clean-clone CI run of commit 1f11c9a: the cells file of every run
-       of regulation_fast, regulation_slow, enable, supply_ripple and
-       stress_loaded, at each corner, and of the planted divider fault,
-       begins "oramp_pump, extracted by Magic", and the report's notes list
-       only the other blocks as simulated from SPICE.
+     - The clean-clone CI run of commit 31902dc: the cells file of every run
+       of regulation_fast, regulation_slow, enable, supply_ripple,
+       stress_loaded, stress_idle, auto_light, auto_heavy, model and
+       model_capacity, at each corner, and of the planted divider and
+       capacity faults, begins "oramp_pump, extracted by Magic", and the
+       report's notes list only the other blocks as simulated from SPICE.
    * - L4
      - minor
      - The automatic mode's slow threshold may let 4 uA at ss_cold chatter.
-     - The automatic mode is not built yet.
-     - Open: the automatic mode and its bench come with the model.
+     - The auto bench at 4 uA runs 60 us. With slow after at most 5 firings
+       the model changed mode again and again at 11 and 12 uA at ss_cold and
+       at 36 to 40 uA at ff_hot, so the threshold is 4, with which no fixed
+       load from 1 to 48 uA changes mode in the model.
+     - auto_light at ss_cold on the extracted pump, CI run of 31902dc: slow,
+       0 mode changes after the first 10 us, 2.37
+       firings in 64 cycles in slow mode. ``make mode_switch`` (model, doc/model.rst).
    * - L5
      - minor
      - Forcing FIRE open loop would need a test pin in the product.
@@ -191,12 +204,23 @@ or from the extracted pump.
      - major
      - An automatic slow threshold of 3 firings in 64 never leaves fast mode
        at ss_cold and 4 uA.
-     - The automatic mode is not built yet.
-     - Open: comes with the automatic mode and the model.
+     - The measured counts are 2.4 firings in 64 at 4 uA, ss_cold, and 6.0
+       at 40 uA, ff_hot (model, and the transistors at 40 uA), lower than the
+       plan's 3.1 to 4.2 and 7.5. Slow after at most 4 firings in 64 cycles
+       sits between them (model records, doc/model.rst).
+     - auto_light and auto_heavy at every corner on the extracted pump in CI
+       (run of 31902dc): slow at 4 uA, fast at 40 uA, no mode change after
+       the first 10 us.
    * - F5
      - minor
      - A model without the charge returned at the plate edges overstates the
        capacity at ss_cold.
-     - The model is not built yet. The narrower switch now returns 0.3 to
-       0.9 pC a switch a firing (reverse_charge above).
-     - Open: comes with the model.
+     - The model bench fits the returned charge to the extracted pump's
+       every-cycle outputs at 80 and 10 uA at each corner (0.25, 0.42 and
+       0.24 pC a switch a firing at tt, ss_cold and ff_hot) and measures Vd.
+       The capacity into 4.50 V at ss_cold is about 142 uA, well above the
+       plan's 55 uA, because the pump was widened and its switches narrowed
+       since.
+     - The every_cycle_error row of the model bench at every corner: the
+       model's every-cycle output at 40 uA, a load that the fit does not
+       see, within 9.7 mV of the pump's (CI run of 31902dc).

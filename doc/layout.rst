@@ -173,8 +173,8 @@ run of the sign-off run's ss_cold deck, with the four capacitors reduced by
 Sign-off
 --------
 
-``signoff run signoff/oramp_pump.toml`` passes in the clean-clone CI run of
-commit 1f11c9a: Magic's and KLayout's DRC find no error, LVS matches (15 nets,
+``signoff run signoff/oramp_pump.toml`` passes in the clean-clone CI runs of
+commits 1f11c9a and 31902dc: Magic's and KLayout's DRC find no error, LVS matches (15 nets,
 19 devices after parallel devices are merged, counted in the earlier run of
 commit 1e2fd85), and pump_loaded simulates the extracted netlist at each
 corner, as the cells file of each corner's run shows. The clock generator
@@ -188,7 +188,7 @@ earlier figures are kept beside the CI run's.
      - tt
      - ss_cold
      - ff_hot
-   * - extracted pump, CI run of 1f11c9a
+   * - extracted pump, CI runs of 1f11c9a and 31902dc
      - 6.078
      - 5.249
      - 6.895

@@ -1,0 +1,338 @@
+ORAMP regulated charge pump
+===========================
+
+ORAMP makes a regulated 4.50 V rail from a 1.62 to 1.98 V supply on SKY130,
+for the gate drive of high-side NMOS power switches. It delivers up to 40 uA
+from -40 to 105 C and holds the mean output within 4 % of 4.50 V. A
+three-stage static charge-transfer-switch (CTS) pump on g5v0d10v5 devices
+charges a 500 pF output capacitor through a diode-connected output device.
+Each transfer switch has its threshold cancelled by the MN/MP gate-drive pair
+of Wu and Chang's second pump (NCP-2 in Shah's thesis "Charge Pump Circuit",
+section 5.2), and every pump NMOS sits in a deep n-well pocket on its stage's
+input node, so that body effect cannot undo the cancellation.
+
+The output is regulated by skipping clocks. A res_high_po divider taps the
+output at 1.2 V, and a clocked comparator decides once every 20 MHz cycle
+whether the pump fires. The pump runs at up to 20 MHz (fast mode) or up to
+2.5 MHz (slow mode, one cycle in eight), chosen by a pin or by the speed
+controller from the rate of firings (automatic mode).
+
+::
+
+               VDD                                                       VOUT
+                |                                                         |
+    CLK --+--> oramp_clkgen --> PL1 PL2 PL3 PLB --> oramp_pump (3 CTS + MD) --+-- oramp_cout 500 pF
+          |      ^    ^                                                   |
+          |      |    +-- ALLOW <-- oramp_speed <-- EN SLOW AUTO, FIRE      |
+          |      +------- FIRE <-- oramp_comparator <-- FB <-- oramp_divider
+          +-------------> STROBE (CLK fall + 5 ns)          VREF --^
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 20 58
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - supply of every block
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - VOUT
+     - output
+     - 4.50 V, 0 to 40 uA
+     - regulated rail, with the 500 pF output capacitor inside the macro
+   * - CLK
+     - input
+     - 20 MHz, 0 to VDD
+     - pump clock, 50 % duty
+   * - VREF
+     - input
+     - 1.2 V
+     - comparator reference, a gate input
+   * - EN
+     - input
+     - 0 to VDD
+     - 1 runs the pump. 0 holds PL1 low and PL2 high and resets the
+       controller
+   * - SLOW
+     - input
+     - 0 to VDD
+     - with AUTO = 0, 1 selects slow mode
+   * - AUTO
+     - input
+     - 0 to VDD
+     - 1 lets the controller choose the speed
+   * - MODE
+     - output
+     - 0 to VDD
+     - 1 while the pump runs in fast mode
+
+Operation
+---------
+
+Regulation
+~~~~~~~~~~
+
+One CLK cycle carries one decision. The comparator strobes about 5 ns after
+the CLK fall and holds its decision, FIRE (1 when FB is below VREF), until the
+next strobe. While CLK is low the clock generator's latch takes FIRE AND
+ALLOW, and if that is 1 when CLK rises, PL1 and PL3 rise and PL2 and PLB fall
+for the high half of CLK. The plates of a pair overlap high for 0 to about
+0.55 ns at each edge and are never both low, so that no transfer switch
+conducts backward in the gap. A cycle without a firing leaves the pump at
+rest with PL1 low and PL2 high.
+
+The mean output settles a few millivolts above the divider's trip of
+4.50 V, about half of one firing's step. The step is 13 to 38 mV, set by the
+pump's charge per firing into the output capacitor, so the ripple is about
+one step.
+
+Start-up
+~~~~~~~~
+
+After EN rises, the controller's reset is released through two flops clocked
+by the CLK fall, and the pump fires in every cycle until the output reaches
+the trip. At 40 uA in fast mode the output comes within 2 % of its final value
+in 4.1 to 7.5 us.
+
+Speed
+~~~~~
+
+With AUTO = 0 the mode follows SLOW. With AUTO = 1 the controller counts
+firings (FIRE AND ALLOW, sampled at the CLK rise, as the clock generator's
+latch takes them), never raw FIRE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Mode
+     - Rule
+   * - fast
+     - ALLOW = 1 in every cycle. In automatic mode, a window of 64 cycles
+       with at most 4 firings moves the pump to slow mode.
+   * - slow
+     - ALLOW = 1 in one cycle of eight. In automatic mode, 3 firings in a
+       row in allowed cycles move the pump back to fast mode.
+
+ALLOW and MODE change only at the CLK fall. SLOW and AUTO pass two
+synchronising flops on the CLK fall, so a pin change takes effect two cycles
+later. Automatic mode starts in fast mode after reset and when AUTO rises.
+The thresholds come from the cycle model's mode-switch records: with them, no
+fixed load from 1 to 48 uA changes mode after the first 100 us at any corner
+(doc/model.rst). In slow mode the pump carries at most about 16, 32 and 52 uA
+at ss_cold, tt and ff_hot (model).
+
+Electrical characteristics
+--------------------------
+
+Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
+capacitors low) and ff_hot (ff, 1.98 V, 105 C, high). Every figure of the
+macro comes from a transistor-level run in ngspice in which the pump is its
+Magic extraction (capacitance only) and every other block is its schematic
+with estimated wire loads, and the controller runs as RTL in Icarus through
+d_cosim. The column "origin" says so for each row. Figures marked CI come from
+``signoff run`` in the CI run of commit 31902dc on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 20
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run, origin
+   * - mean output, 40 uA, fast
+     - 4.32 to 4.68 V
+     - 4.5091 V
+     - 4.5029 V
+     - 4.5150 V
+     - regulation_fast, CI, extracted
+   * - mean output, 4 uA, slow
+     - 4.32 to 4.68 V
+     - 4.5112 V
+     - 4.5054 V
+     - 4.5168 V
+     - regulation_slow, CI, extracted
+   * - ripple, 40 uA, fast
+     - at most 150 mV p-p
+     - 29.3 mV
+     - 18.3 mV
+     - 40.0 mV
+     - regulation_fast, CI, extracted
+   * - step of one firing, 40 uA, fast
+     -
+     - 25.1 mV
+     - 13.5 mV
+     - 36.3 mV
+     - regulation_fast, CI, extracted
+   * - enable to within 2 %, 40 uA
+     - at most 15 us
+     - 5.49 us
+     - 7.54 us
+     - 4.14 us
+     - enable, CI, extracted
+   * - mean shift, 100 mV 10 MHz square on VDD
+     - at most 30 mV
+     - 0.56 mV
+     - 1.69 mV
+     - 1.17 mV
+     - supply_ripple, CI, extracted
+   * - supply current, 4 uA, slow, 1.8 V, 27 C
+     - at most 80 uA
+     - 40.1 uA
+     -
+     -
+     - regulation_slow, CI, extracted
+   * - controller current, estimate, fast and slow
+     -
+     - 17.2 uA, 16.8 uA
+     -
+     -
+     - flow, CI, the flow's power report
+   * - efficiency, 40 uA, fast
+     - at least 40 % (stretch)
+     - 47.4 %
+     -
+     -
+     - regulation_fast, CI, extracted
+   * - comparator offset sigma, 40 samples
+     - at most 4 mV
+     - 0.74 mV
+     -
+     -
+     - comparator_offset, CI, schematic
+   * - comparator noise at FB, estimate
+     -
+     - 206 uV
+     - 174 uV
+     - 242 uV
+     - model, CI, .noise of the schematic
+   * - mode at 40 uA, AUTO = 1
+     - fast
+     - fast
+     - fast
+     - fast
+     - auto_heavy, CI, extracted
+   * - mode at 4 uA, AUTO = 1
+     - slow
+     - slow
+     - slow
+     - slow
+     - auto_light, CI, extracted
+   * - mode changes after 10 us, 4 and 40 uA
+     - at most 1
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - auto_light, auto_heavy, CI, extracted
+   * - model against transistors, mean at 40 uA
+     - at most 40 mV
+     - 0.01 mV
+     - 0.31 mV
+     - 0.39 mV
+     - model, CI, model and extracted
+   * - pump capacity into 4.50 V, every cycle
+     - at least 48 uA
+     - 273 uA
+     - 142 uA
+     - 420 uA
+     - model_capacity, CI, model
+
+The supply current leaves out the controller, which draws no current inside
+d_cosim. The flow's estimate for it is given beside it.
+
+Typical curves
+--------------
+
+.. figure:: enable_tt.png
+
+   Start-up from EN at 1 us, 40 uA in fast mode, then SLOW = 1 and 4 uA from
+   35 us (``make main``, tt, extracted pump).
+
+.. figure:: load_sweep.png
+
+   Mean output and ripple against load in both modes at the three corners
+   (``make load_sweep``, model; the marks are the transistor runs of
+   regulation_fast and regulation_slow).
+
+.. figure:: supply_sweep.png
+
+   Mean shift under the 100 mV supply square against the position of its
+   edge in the clock cycle (``make supply_sweep``, extracted pump).
+
+.. figure:: offset_histogram.png
+
+   Comparator input offset over 40 fixed-seed mismatch samples
+   (``make offset_histogram``, tt, schematic).
+
+.. figure:: load_step.png
+
+   Automatic mode through load steps between 40 and 4 uA with 10 ns edges
+   (``make load_step``, ss_cold and ff_hot, extracted pump).
+
+.. figure:: mode_switch.png
+
+   Automatic mode through load steps at the three corners (``make
+   mode_switch``, model).
+
+In the load-step record (``make load_step`` at commit 31902dc) the pump goes
+slow 3.06 us after the step down at both corners, the rest of one 64-cycle
+window, and returns to fast 0.71 us (ss_cold) and 1.51 us (ff_hot) after the
+step up, at the third firing in a row of allowed slots. The output stays
+between 4.463 and 4.538 V through both steps, its lowest point at ss_cold
+just after the step up.
+
+Layout
+------
+
+.. figure:: oramp_pump_layout.png
+
+   The pump, 242.6 by 217.2 um (52 591 um\ :sup:`2`), drawn by
+   ``layout/oramp_pump.tcl`` (doc/layout.rst).
+
+The pump is the only drawn block. It passes Magic's and KLayout's DRC and LVS
+against its schematic in ``signoff run signoff/oramp_pump.toml``, and holds
+its own row there: with the plates clocked every cycle by the clock generator
+and 40 uA drawn, the extracted pump gives 6.078, 5.249 and 6.895 V at tt,
+ss_cold and ff_hot against at least 4.55 V. The speed controller was placed
+and routed by the stock OpenROAD flow on sky130_fd_sc_hd (129 cells on an
+80 by 80 um die) with no violation, 14.29 ns of setup and 0.129 ns of
+hold slack at the slow and fast corners with a 5 % derate. The other blocks
+are not drawn.
+
+Left out and not simulated
+--------------------------
+
+- Pocket leakage. Magic extracts no deep n-well diode, so the leakage of the
+  four pockets to the substrate, 3.8 nA at ff_hot from the schematic's ps2dn
+  diodes, is left out of every extracted figure (doc/layout.rst).
+- Noise in transient. ngspice's devices are silent in a transient and it has
+  no periodic noise analysis, so the comparator noise above is an estimate
+  from .noise of the divider and the preamplifier. The StrongARM's own noise
+  is not included.
+- The controller's current, which appears only as the flow's estimate.
+- The boost capacitor's midpoint has no DC path. Benches set its charge by an
+  initial condition; in silicon it rests on the charge at power-up and the
+  MIMs' leakage.
+- With the loop open (VREF at VDD, no load) at ff_hot, the output capacitor
+  reaches 7.36 V, the third flying capacitor 5.84 V and the divider's
+  feed-forward MIM 5.40 V, above the 5.0 V over which the kit's documentation
+  (Device Details, MiM Capacitor) states the MIM model valid. Every regulated
+  case stays under it (doc/stress.rst).
+- Corners. CI runs the three corners above. The crossings of supply,
+  temperature and passives were run once for each block's shortest bench
+  (doc/corners.rst). Mismatch was simulated for the comparator and the trip
+  point of divider and comparator only.
+- Wire resistance, inductance and the layout of every block but the pump.

@@ -151,7 +151,9 @@ The tests:
 installs its packages, builds the RTL and the generated netlists, runs the
 tests, runs `signoff run` on each configuration in `signoff/` and prints the
 pending list. On 8 cores the run above took 32 min 57 s of wall time and
-191.8 min of CPU time (user and system, /usr/bin/time).
+191.8 min of CPU time (user and system, /usr/bin/time). A second clean-clone run, of
+commit f83aafa (documents changed only), printed the same values file in
+30 min 40 s of wall time and 177.6 min of CPU time.
 
 `make logic` compiles and runs the speed controller's self-checking
 testbench and its reset test in Icarus, and `make flow` takes the controller

@@ -307,10 +307,12 @@ against its schematic in ``signoff run signoff/oramp_pump.toml``, and holds
 its own row there: with the plates clocked every cycle by the clock generator
 and 40 uA drawn, the extracted pump gives 6.078, 5.249 and 6.895 V at tt,
 ss_cold and ff_hot against at least 4.55 V. The speed controller was placed
-and routed by the stock OpenROAD flow on sky130_fd_sc_hd (129 cells on an
-80 by 80 um die) with no violation, 14.29 ns of setup and 0.129 ns of
-hold slack at the slow and fast corners with a 5 % derate. The other blocks
-are not drawn.
+and routed by the stock OpenROAD flow on sky130_fd_sc_hd (73 cells from
+synthesis, on an 80 by 80 um die) with no violation, 14.29 ns of setup and
+0.129 ns of hold slack with a 5 % derate. Its slow and fast corners are the
+kit's libraries ss at -40 C and 1.60 V, just below the supply range and
+slower on this design than ss at 100 C, and ff at -40 C and 1.95 V. The other
+blocks are not drawn.
 
 Left out and not simulated
 --------------------------

@@ -7,11 +7,11 @@ oramp regulation at 4 uA and 2.5 MHz
 .control
 set num_threads=1
 option numdgt=12
-save v(vout) v(xdut.pl1) v(vdd) i(vsup)
+save v(vout) v(xdut.pl1) v(vdd) i(vsup) @rload[i]
 tran 0.5n 30u
 let pl1 = v(xdut.pl1)
 let idd = -i(vsup)
-let iload = v(vout)/1.125meg
+let iload = @rload[i]
 let vout = v(vout)
 let vdd = v(vdd)
 set wr_singlescale

@@ -146,12 +146,12 @@ node_cap: layout
 	python3 oramp/node_cap.py build/extracted/oramp_pump.spice --pockets build/layout/oramp_pump_pockets.txt \
 	  --divider build/extracted/oramp_divider.spice --units $(DIVIDER_UNITS)
 
-# device stress: regulated at 40 uA and without load at ff_hot and at ss, -40 C, 1.98 V,
-# and with the loop open at ff_hot; two runs at a time, then one table
-STRESS_RUNS = "stress_loaded ff_hot" "stress_idle ff_hot" "stress_open ff_hot" \
-	"stress_loaded ss_cold 1.98" "stress_idle ss_cold 1.98"
+# device stress: regulated at 40 uA (the regulation_fast deck) and without load at ff_hot and
+# at ss, -40 C, 1.98 V, and with the loop open at ff_hot; two runs at a time, then one table
+STRESS_RUNS = "regulation_fast ff_hot" "stress_idle ff_hot" "stress_open ff_hot" \
+	"regulation_fast ss_cold 1.98" "stress_idle ss_cold 1.98"
 STRESS_FIGURES = vgs_max_v vgd_max_v vgb_max_v vds_max_v mim_c1_v mim_c2_v mim_c3_v mim_boost_top_v \
-	mim_boost_bottom_v mim_cout_v mim_feed_v mim_tap_v mim_max_v forward_max_v n3_max_v nb_max_v vout_max_v firings
+	mim_boost_bottom_v mim_cout_v mim_feed_v mim_tap_v mim_max_v forward_max_v n3_max_v nb_max_v vout_max_v window_firings
 stress: $(MACRO)
 	rm -rf build/stress && mkdir -p build/stress
 	printf '%s\n' $(STRESS_RUNS) | xargs -P$(JOBS) -L1 sh -c \

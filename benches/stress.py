@@ -70,7 +70,7 @@ def figures(folder, cells, start, vdd):
     for net in ["xpump.n3", "xpump.nb", "VOUT"]:
         results[f"{COLUMNS[net]}_max_v"] = float(signals[net].max())
     edges = rising_edges(t, signals["PL1"], vdd / 2)
-    results["firings"] = int(edges.size)
+    results["window_firings"] = int(edges.size)
 
     # the device or capacitor behind each figure goes to the log, on lines that carry no figure
     for name, item in worst.items():

@@ -174,7 +174,7 @@ def test_stress_script(tmp_path):
     assert figures["vds_max_v"] == pytest.approx(5.5)
     expected = {"mim_c1_v": 2.0, "mim_c2_v": 1.7, "mim_c3_v": 4.5, "mim_boost_top_v": 2.1, "mim_boost_bottom_v": 2.1,
                 "mim_cout_v": 4.6, "mim_feed_v": 3.4, "mim_tap_v": 1.2, "mim_max_v": 4.6, "forward_max_v": 3.0,
-                "n3_max_v": 4.5, "nb_max_v": 6.0, "vout_max_v": 4.6, "firings": 2}
+                "n3_max_v": 4.5, "nb_max_v": 6.0, "vout_max_v": 4.6, "window_firings": 2}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
     assert "vgd_max_v from xpump.x3.xms gate xpump.g3, drain xpump.n2 at 6.0000 us" in done.stdout
@@ -188,7 +188,7 @@ def test_stress_window_leaves_out_the_start(tmp_path):
     assert done.returncode == 0, done.stderr
     assert figures["vgs_max_v"] == pytest.approx(3.1)
     assert figures["forward_max_v"] == pytest.approx(1.6)
-    assert figures["firings"] == 0
+    assert figures["window_firings"] == 0
     assert "forward_max_v from xpump.x2.xmp drain xpump.g2 to n-well xpump.n3 at 8.0000 us" in done.stdout
 
 

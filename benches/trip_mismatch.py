@@ -32,13 +32,14 @@ def figures(folder, ramp_start, vref, vdd):
     return {
         "trip_v": TARGET + deviation,
         "trip_mv": deviation * 1e3,
+        "offset_mv": trip_offset(t[ramp], fb[ramp], fire[ramp], vref, vdd / 2) * 1e3,
         "tap_ratio": tap,
         "divider_mv": (vref / tap - TARGET) * 1e3,
     }
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Output trip point of the divider and comparator on a vout ramp.")
+    parser = argparse.ArgumentParser(description="Output trip point of the divider and comparator, and the comparator's offset at FB, on a vout ramp.")
     parser.add_argument("--ramp-us", type=float, default=0.5, help="time at which the ramp starts")
     arguments = parser.parse_args()
     run_post("trip_mismatch",

@@ -247,6 +247,8 @@ def test_trip_script(tmp_path, up, down, trip_mv):
     assert figures["trip_v"] == pytest.approx(4.5 + trip_mv / 1e3, abs=1e-5)
     assert figures["tap_ratio"] == pytest.approx(0.2664, rel=1e-6)
     assert figures["divider_mv"] == pytest.approx((1.2 / 0.2664 - 4.5) * 1e3, abs=0.01)
+    # the comparator's own offset is FB at the trips against VREF, whatever the divider's ratio
+    assert figures["offset_mv"] == pytest.approx((0.2664 * (up + down) / 2 - 1.2) * 1e3, abs=0.01)
 
 
 @pytest.mark.parametrize("case, message", [("garbled", "not a number"), ("missing", "no such record"),

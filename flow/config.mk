@@ -24,3 +24,8 @@ export PLACE_DENSITY = 0.5
 # clock tree
 # twenty registers need no more than clkbuf_4; left free, the tree builder picks clkbuf_16
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
+
+# stream-out
+# the platform's map writes a DEF pin on the pin layer only, which makes no mask, so a pin's outer
+# end had no drawn metal; the kit's map draws it on the metal as well
+export GDS_LAYER_MAP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import shutil
 import subprocess
@@ -13,42 +14,80 @@ from oramp.flow import LAYOUT, TIMING, FlowError, combine, read_figures
 
 WORK = ROOT / "build" / "flow"
 
+# the layout's own run: the flow bench empties build/flow during sign-off, so nothing that the
+# layout reads may live there
+LAYOUT_WORK = ROOT / "build" / "layout_flow"
+RESULTS = Path("results") / "sky130hd" / "oramp_speed" / "base"
 
-def make(log, *arguments, corner=""):
+
+def make(work, log, *arguments, corner=""):
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-               f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={WORK}", "NUM_CORES=2", *arguments]
-    with open(WORK / log, "w") as output:
-        status = subprocess.run(command, cwd=WORK, stdout=output, stderr=subprocess.STDOUT,
+               f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={work}", "NUM_CORES=2", *arguments]
+    with open(work / log, "w") as output:
+        status = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, FIGURES_CORNER=corner)).returncode
     if status:
-        raise FlowError(f"make {' '.join(arguments)} failed, see {WORK / log}")
-    return (WORK / log).read_text()
+        raise FlowError(f"make {' '.join(arguments)} failed, see {work / log}")
+    return (work / log).read_text()
+
+
+def route(work):
+    # the flow writes into its working folder, so it runs from a fresh one under build/
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    start = time.monotonic()
+    make(work, "flow.log")
+    print(f"flow took {time.monotonic() - start:.0f} s", file=sys.stderr)
 
 
 def figures(corner, names):
-    log = make(f"figures_{corner}.log", "run", f"RUN_SCRIPT={ROOT / 'flow' / 'figures.tcl'}",
+    log = make(WORK, f"figures_{corner}.log", "run", f"RUN_SCRIPT={ROOT / 'flow' / 'figures.tcl'}",
                f"RUN_LOG_NAME_STEM=figures_{corner}", corner=corner)
     return read_figures(log, names, f"figures at {corner}")
 
 
+def bench():
+    route(WORK)
+    corners = {corner: figures(corner, TIMING) for corner in ("slow", "fast")}
+
+    # violations adds the router's drc count, the antenna violations and, at each corner, the
+    # endpoints that miss setup or hold and the slew, capacitance and fanout violations; the
+    # current at 1.8 V is an estimate from the flow's activity model
+    return combine(corners, figures("typical", LAYOUT))
+
+
+def layout(gds, verilog):
+    # old results go first, so that a failed run leaves nothing that make could take as built
+    for target in (gds, verilog):
+        target.unlink(missing_ok=True)
+    route(LAYOUT_WORK)
+
+    for source, target in ((LAYOUT_WORK / RESULTS / "6_final.v", verilog),
+                           (LAYOUT_WORK / RESULTS / "6_final.gds", gds)):
+        if not source.is_file() or source.stat().st_size == 0:
+            raise FlowError(f"the flow wrote no {source}")
+        target.parent.mkdir(parents=True, exist_ok=True)
+        partial = target.with_name(target.name + ".partial")
+        shutil.copyfile(source, partial)
+        partial.replace(target)
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gds", type=Path, help="route only, and copy the final GDS here")
+    parser.add_argument("--verilog", type=Path, help="and the final Verilog here")
+    arguments = parser.parse_args()
+    if (arguments.gds is None) != (arguments.verilog is None):
+        parser.error("--gds and --verilog go together")
+
     if "FLOW_HOME" not in os.environ:
         sys.exit("flow: FLOW_HOME is not set")
 
-    # the flow writes into its working folder, so it runs from a fresh one under build/
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-
     try:
-        start = time.monotonic()
-        make("flow.log")
-        print(f"flow took {time.monotonic() - start:.0f} s", file=sys.stderr)
-        corners = {corner: figures(corner, TIMING) for corner in ("slow", "fast")}
-
-        # violations adds the router's drc count, the antenna violations and, at each corner, the
-        # endpoints that miss setup or hold and the slew, capacitance and fanout violations; the
-        # current at 1.8 V is an estimate from the flow's activity model
-        results = combine(corners, figures("typical", LAYOUT))
+        if arguments.gds:
+            layout(arguments.gds.resolve(), arguments.verilog.resolve())
+            return
+        results = bench()
     except FlowError as error:
         sys.exit(f"flow: {error}")
 

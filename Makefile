@@ -127,15 +127,19 @@ build/layout/oramp_divider.gds: cells/oramp_divider.counts
 # the speed controller, routed by the flow in a folder of its own and copied out, because the flow
 # bench empties build/flow during sign-off; it is rerouted only when its sources change
 CONTROLLER = build/layout/oramp_speed.gds build/layout/oramp_speed.v
+GATES = build/layout/oramp_speed_gates.spice
 
 $(CONTROLLER) &: rtl/oramp_speed.sv flow/config.mk flow/constraint.sdc
 	python3 flow/run.py --gds build/layout/oramp_speed.gds --verilog build/layout/oramp_speed.v
+
+$(GATES): build/layout/oramp_speed.v flow/gate_netlist.py
+	python3 flow/gate_netlist.py $< -o $@
 
 # every drawn cell afresh, whatever the times of its sources, so that a patched copy is redrawn;
 # the controller only when it is older than its sources
 layout:
 	rm -f $(LAYOUTS)
-	$(MAKE) --no-print-directory $(LAYOUTS) $(CONTROLLER)
+	$(MAKE) --no-print-directory $(LAYOUTS) $(CONTROLLER) $(GATES)
 
 layout_png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_pump.gds doc/oramp_pump_layout.png

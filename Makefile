@@ -230,6 +230,24 @@ logic:
 	vvp -n $(LOGIC)/reset.vvp > $(LOGIC)/reset.log; status=$$?; cat $(LOGIC)/reset.log; \
 	  test $$status -eq 0 && grep -q '^reset_unknowns = [0-9][0-9]*$$' $(LOGIC)/reset.log
 
+# the same two on the routed netlist with the kit's cell models; a netlist keeps no parameters,
+# so the bench gets the RTL's thresholds as defines
+.PHONY: logic_gates
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_MODELS = $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+THRESHOLDS = $(foreach name,WINDOW_CYCLES SLOW_MAX_FIRINGS FAST_RUN,-D$(name)=$(shell \
+	sed -n 's/^ *parameter int $(name) *= *\([0-9][0-9]*\),\{0,1\} *$$/\1/p' rtl/oramp_speed.sv))
+logic_gates: build/layout/oramp_speed.v
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 $(THRESHOLDS) -o $(LOGIC)/bench_gates.vvp \
+	  rtl/oramp_speed_tb.sv $< $(CELL_MODELS)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC)/reset_gates.vvp \
+	  rtl/oramp_speed_reset_tb.sv $< $(CELL_MODELS)
+	vvp -n $(LOGIC)/bench_gates.vvp > $(LOGIC)/bench_gates.log; status=$$?; cat $(LOGIC)/bench_gates.log; \
+	  test $$status -eq 0 && grep -q '^failures = [0-9][0-9]*$$' $(LOGIC)/bench_gates.log
+	vvp -n $(LOGIC)/reset_gates.vvp > $(LOGIC)/reset_gates.log; status=$$?; cat $(LOGIC)/reset_gates.log; \
+	  test $$status -eq 0 && grep -q '^reset_unknowns = [0-9][0-9]*$$' $(LOGIC)/reset_gates.log
+
 # cycle model records: parameters from a model bench run at each corner (kept until
 # build/model is removed), transistor points from regulation_fast and regulation_slow runs
 MODEL_CORNERS = tt ss_cold ff_hot

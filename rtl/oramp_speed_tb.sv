@@ -130,12 +130,14 @@ module oramp_speed_tb;
     auto_seen = {auto_seen[0], auto_mode};
   end
 
-  // comparison, 1 ns after every clock edge
+  // comparison, 5 ns after every clock edge
+  // the kit's cell models give each flop a unit delay of 1 ns, so a compare at 1 ns would race
+  // the routed netlist's outputs
   int mismatches, checks;
   bit checking;
 
   always @(clk) begin
-    #1;
+    #5;
     if (checking) begin
       checks++;
       if (allow !== model_allow || mode !== model_mode) begin
@@ -260,9 +262,16 @@ module oramp_speed_tb;
   endtask
 
   initial begin
+`ifdef WINDOW_CYCLES
+    // a gate-level netlist keeps no parameters, so its run gives the RTL's thresholds as defines
+    window_length    = `WINDOW_CYCLES;
+    slow_max_firings = `SLOW_MAX_FIRINGS;
+    fast_run         = `FAST_RUN;
+`else
     window_length    = dut.WINDOW_CYCLES;
     slow_max_firings = dut.SLOW_MAX_FIRINGS;
     fast_run         = dut.FAST_RUN;
+`endif
     window_plan      = new[window_length];
     window_decisions = new[window_length + 1];
 

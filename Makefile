@@ -146,6 +146,7 @@ layout_png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_divider.gds doc/oramp_divider_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_comparator.gds doc/oramp_comparator_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_clkgen.gds doc/oramp_clkgen_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_speed.gds doc/oramp_speed_layout.png
 
 # parasitic capacitance of the pump nodes in the extracted pump, and what the layout adds to FB
 # in the extracted divider beyond its MIM units' own, each unit extracted alone

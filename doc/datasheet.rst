@@ -342,13 +342,130 @@ clock generator and 40 uA drawn, the extracted pump gives 6.080, 5.275 and
 tap ratio is within 0.001 % of 12/45 at every corner, and its tap follows a
 fast output step at 0.998 to 1.004 of that ratio. The extracted clock
 generator driving the extracted pump overlaps its plates by 0.227 to 0.464
-ns and never lets both plates of a pair fall low. The speed controller was
-placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (73 cells
-from synthesis, on an 80 by 80 um die) with no violation, 14.29 ns of setup
-and 0.129 ns of hold slack with a 5 % derate. Its slow and fast corners are
-the kit's libraries ss at -40 C and 1.60 V, just below the supply range and
-slower on this design than ss at 100 C, and ff at -40 C and 1.95 V. The
-output capacitor is not drawn, and no top cell joins the blocks yet.
+ns and never lets both plates of a pair fall low. The speed controller is
+placed and routed by the stock OpenROAD flow (below). The output capacitor
+is not drawn, and no top cell joins the blocks yet.
+
+Speed controller
+~~~~~~~~~~~~~~~~
+
+.. figure:: oramp_speed_layout.png
+
+   The speed controller, 80 by 80 um, placed and routed on sky130_fd_sc_hd
+   by the stock OpenROAD flow (``make layout_png``).
+
+The controller's RTL is placed and routed with ``flow/config.mk`` and
+``flow/constraint.sdc``. ``make layout`` runs the flow in build/layout_flow
+and copies its final GDS and Verilog to build/layout/oramp_speed.gds and
+build/layout/oramp_speed.v, which a top cell reads. The flow is run again
+only when the RTL, the configuration or the constraints are newer than these
+copies, so that a patched copy of the project redraws its analog cells
+without routing the controller. The flow bench works in build/flow, which it
+empties first, and nothing in the layout is read from there.
+
+Its slow and fast corners are the kit's libraries ss at -40 C and 1.60 V
+(just below the supply range, and slower on this design than ss at 100 C)
+and ff at -40 C and 1.95 V, with a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Source
+   * - die (core)
+     - 80 by 80 um (60 by 60 um)
+     - ``flow/config.mk``
+   * - cells from synthesis
+     - 73
+     - ``make layout``, clean clone of f83aa18
+   * - cells in the final netlist (flip-flops)
+     - 91 (24)
+     - same
+   * - tap and fill cells
+     - 46 and 365
+     - same
+   * - cell area with taps
+     - 1 075 um\ :sup:`2` (31.5 % utilization)
+     - same
+   * - flow run time in ``make layout``
+     - 57 s on two threads
+     - same
+   * - violations, setup and hold slack
+     - 0, 14.29 ns, 0.129 ns
+     - flow, CI run of dfa0e02, and ``signoff sim signoff/oramp.toml
+       flow`` at f83aa18
+   * - gate-level bench failures
+     - 0
+     - ``signoff sim signoff/oramp.toml logic_gates``, f83aa18
+   * - unknown outputs after reset, gate level
+     - 0
+     - same
+
+The pins lie on the die's left and top edges. The layout's pins carry the
+RTL's port names, while the gate-level netlist has the macro's. Each pin is
+drawn on its metal as well as on the kit's pin layer, because the stream-out
+uses the kit's LEF/DEF map (design notes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout pin
+     - Port
+     - Layer
+     - Position (um)
+   * - clk
+     - CLK
+     - met3, 0.8 by 0.3 um
+     - left edge, y = 62.90
+   * - slow
+     - SLOW
+     - met3
+     - left edge, y = 46.58
+   * - auto_mode
+     - AUTO
+     - met3
+     - left edge, y = 45.22
+   * - en
+     - EN
+     - met3
+     - left edge, y = 31.62
+   * - mode
+     - MODE
+     - met2, 0.14 by 0.485 um
+     - top edge, x = 37.95
+   * - fire
+     - FIRE
+     - met2
+     - top edge, x = 38.87
+   * - allow
+     - ALLOW
+     - met2
+     - top edge, x = 39.79
+   * - VDD
+     - VDD
+     - met5, 59.8 by 1.6 um
+     - y = 65.28 and 38.08
+   * - VSS
+     - VSS
+     - met5
+     - y = 51.68 and 24.48
+
+``flow/gate_netlist.py`` types the flow's final Verilog out as the SPICE
+subcircuit oramp_speed of kit cells (build/layout/oramp_speed_gates.spice),
+with the ports of cells/oramp_speed.spice, for LVS of a top cell that holds
+the controller. The final Verilog has no fill or tap cells, which contain no
+devices.
+
+``make logic_gates`` runs the controller's testbench and reset test on the
+routed netlist in Icarus with the kit's functional cell models, in which
+every flip-flop switches 1 ns after its clock. A netlist keeps no parameters,
+so the run passes the RTL's WINDOW_CYCLES, SLOW_MAX_FIRINGS and FAST_RUN to
+the testbench as defines. With one of them changed to 32, 5 or 4 the same
+netlist gives 53 870, 21 082 and 29 505 failures (``make logic_gates
+THRESHOLDS=...`` at f83aa18), so a controller built with other thresholds
+fails the row.
 
 Left out and not simulated
 --------------------------

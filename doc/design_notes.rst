@@ -568,3 +568,33 @@ a9e320e, the same figures).
      - model against transistors (mV)
      - 0.08, 0.32, 0.44
      - 0.14, 0.23, 0.38
+
+Flow: pins on the pin layer only
+--------------------------------
+
+The controller's first GDS from ``make layout`` had its pins on the kit's pin
+layers alone. Each met3 pin was drawn on 70/16 from the die edge to 0.8 um,
+while its drawn metal (70/20) began at 0.46 um, and the drawn met2 of the top
+pins ended 2 nm short of the label. The pin layers make no mask, so a top
+cell's wire that met a pin at the die edge would have ended on nothing. On
+that GDS (commit f83aa18 with the map below taken out) the kit's pin check
+(pin_label_purposes_overlapping_drawing, KLayout on one thread) found 7 pin
+shapes off their metal, and an LVS against the gate-level netlist found the
+four met3 labels apart from their input gates. The platform's stream-out map
+writes a DEF pin to the pin layer only. ``flow/config.mk`` now names the kit's
+LEF/DEF map (GDS_LAYER_MAP), which writes it to the drawn metal as well, and
+the same check finds none (commit 4e45a1d).
+
+Speed controller: gate-level compare at 1 ns
+--------------------------------------------
+
+On the routed netlist with the kit's cell models, the first run of the
+testbench of commit 9d3f585, its thresholds given, gave 10 289 mismatches and
+the reset test one unknown output, 1 ns after the first EN low. Under
+UNIT_DELAY each flip-flop switches 1 ns after its clock, at the same time as
+the testbench's compare, and EN reaches ALLOW and MODE through two flip-flops.
+Both testbenches now compare 5 ns after each clock edge and each EN change,
+well before the inputs move at the quarter period. The RTL still gives no
+failure, and the planted raw-FIRE fault still gives 1321 mismatches (``make
+logic`` on a patched copy, the same before and after). The gate-level run then
+gives no failure and no unknown output (commit f83aa18).

@@ -139,7 +139,7 @@ $(GATES): build/layout/oramp_speed.v flow/gate_netlist.py
 # the controller only when it is older than its sources
 layout:
 	rm -f $(LAYOUTS)
-	$(MAKE) --no-print-directory $(LAYOUTS) $(CONTROLLER) $(GATES)
+	$(MAKE) --no-print-directory $(LAYOUTS) build/layout/oramp_speed.gds $(GATES)
 
 layout_png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_pump.gds doc/oramp_pump_layout.png

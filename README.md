@@ -209,7 +209,11 @@ minute on two threads). Other targets run one bench at one
 corner (`make regulation_fast CORNER=ss_cold`), draw the four drawn blocks
 (`make layout`, into build/layout, and `make layout_png` for their pictures)
 and make the records in the table above. Every target that simulates the
-macro builds the layouts first.
+macro builds the layouts first. `make layout` also routes the controller in
+build/layout_flow, when its RTL, flow configuration or constraints are newer
+than its GDS, and writes its GDS, final Verilog and gate-level SPICE netlist
+into build/layout. `make logic_gates` runs the testbench and the reset test
+on that routed netlist with the kit's cell models.
 The sweeps run `JOBS` ngspice runs at once (2 unless set).
 
 ## Blocks

@@ -124,16 +124,29 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 build/layout/oramp_divider.gds: cells/oramp_divider.counts
 
-# every drawn cell afresh, whatever the times of its sources, so that a patched copy is redrawn
+# the speed controller, routed by the flow in a folder of its own and copied out, because the flow
+# bench empties build/flow during sign-off; it is rerouted only when its sources change
+CONTROLLER = build/layout/oramp_speed.gds build/layout/oramp_speed.v
+GATES = build/layout/oramp_speed_gates.spice
+
+$(CONTROLLER) &: rtl/oramp_speed.sv flow/config.mk flow/constraint.sdc
+	python3 flow/run.py --gds build/layout/oramp_speed.gds --verilog build/layout/oramp_speed.v
+
+$(GATES): build/layout/oramp_speed.v flow/gate_netlist.py
+	python3 flow/gate_netlist.py $< -o $@
+
+# every drawn cell afresh, whatever the times of its sources, so that a patched copy is redrawn;
+# the controller only when it is older than its sources
 layout:
 	rm -f $(LAYOUTS)
-	$(MAKE) --no-print-directory $(LAYOUTS)
+	$(MAKE) --no-print-directory $(LAYOUTS) build/layout/oramp_speed.gds $(GATES)
 
 layout_png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_pump.gds doc/oramp_pump_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_divider.gds doc/oramp_divider_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_comparator.gds doc/oramp_comparator_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_clkgen.gds doc/oramp_clkgen_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_speed.gds doc/oramp_speed_layout.png
 
 # parasitic capacitance of the pump nodes in the extracted pump, and what the layout adds to FB
 # in the extracted divider beyond its MIM units' own, each unit extracted alone
@@ -217,6 +230,24 @@ logic:
 	  test $$status -eq 0 && grep -q '^failures = [0-9][0-9]*$$' $(LOGIC)/bench.log
 	vvp -n $(LOGIC)/reset.vvp > $(LOGIC)/reset.log; status=$$?; cat $(LOGIC)/reset.log; \
 	  test $$status -eq 0 && grep -q '^reset_unknowns = [0-9][0-9]*$$' $(LOGIC)/reset.log
+
+# the same two on the routed netlist with the kit's cell models; a netlist keeps no parameters,
+# so the bench gets the RTL's thresholds as defines
+.PHONY: logic_gates
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_MODELS = $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+THRESHOLDS = $(foreach name,WINDOW_CYCLES SLOW_MAX_FIRINGS FAST_RUN,-D$(name)=$(shell \
+	sed -n 's/^ *parameter int $(name) *= *\([0-9][0-9]*\),\{0,1\} *$$/\1/p' rtl/oramp_speed.sv))
+logic_gates: build/layout/oramp_speed.v
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 $(THRESHOLDS) -o $(LOGIC)/bench_gates.vvp \
+	  rtl/oramp_speed_tb.sv $< $(CELL_MODELS)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC)/reset_gates.vvp \
+	  rtl/oramp_speed_reset_tb.sv $< $(CELL_MODELS)
+	vvp -n $(LOGIC)/bench_gates.vvp > $(LOGIC)/bench_gates.log; status=$$?; cat $(LOGIC)/bench_gates.log; \
+	  test $$status -eq 0 && grep -q '^failures = [0-9][0-9]*$$' $(LOGIC)/bench_gates.log
+	vvp -n $(LOGIC)/reset_gates.vvp > $(LOGIC)/reset_gates.log; status=$$?; cat $(LOGIC)/reset_gates.log; \
+	  test $$status -eq 0 && grep -q '^reset_unknowns = [0-9][0-9]*$$' $(LOGIC)/reset_gates.log
 
 # cycle model records: parameters from a model bench run at each corner (kept until
 # build/model is removed), transistor points from regulation_fast and regulation_slow runs

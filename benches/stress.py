@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 from oramp.measure import MeasureError, rising_edges
 from oramp.post import run_post
 from oramp.records import read_record
-from oramp.stress import (NetlistError, capacitor_arrays, flatten, junctions, read_subcircuits, terminal_pairs,
-                          worst_difference, worst_forward)
+from oramp.stress import (NetlistError, array_figures, capacitor_arrays, flatten, junctions, read_subcircuits,
+                          terminal_pairs, worst_difference, worst_forward)
 
 CELLS = ["oramp", "oramp_pump", "oramp_stage", "oramp_pump_out", "oramp_divider", "oramp_cout"]
 
@@ -23,6 +23,7 @@ COLUMNS = {
     "xpump.g1": "g1", "xpump.g2": "g2", "xpump.g3": "g3",
 }
 
+# the output capacitor's m3_2 units have their top plates on VSS, so a figure takes its nodes in either order
 ARRAYS = {
     ("xpump.n1", "PL1"): "mim_c1_v",
     ("xpump.n2", "PL2"): "mim_c2_v",
@@ -52,16 +53,8 @@ def figures(folder, cells, start, vdd):
     for kind, pairs in terminal_pairs(elements).items():
         worst[f"{kind}_max_v"] = worst_difference(t, signals, pairs)
 
-    arrays = capacitor_arrays(elements)
-    unknown = [f"{top} to {bottom}" for top, bottom in arrays if (top, bottom) not in ARRAYS]
-    if unknown:
-        raise NetlistError(f"MIM capacitors on nodes with no figure: {', '.join(unknown)}")
-    missing = [name for nodes, name in ARRAYS.items() if nodes not in arrays]
-    if missing:
-        raise NetlistError(f"no MIM capacitor for {', '.join(missing)}")
-    for nodes, name in ARRAYS.items():
-        label = f"{arrays[nodes][0]} and {len(arrays[nodes]) - 1} more" if len(arrays[nodes]) > 1 else arrays[nodes][0]
-        worst[name] = worst_difference(t, signals, [(f"{label}, {nodes[0]} to {nodes[1]}", *nodes)])
+    for name, pairs in array_figures(capacitor_arrays(elements), ARRAYS).items():
+        worst[name] = worst_difference(t, signals, pairs)
     worst["mim_max_v"] = max((worst[name] for name in ARRAYS.values()), key=lambda item: item.value)
     worst["forward_max_v"] = worst_forward(t, signals, junctions(elements))
 

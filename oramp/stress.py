@@ -142,6 +142,25 @@ def capacitor_arrays(elements):
     return arrays
 
 
+def array_figures(arrays, figures):
+    """{figure: [(label, top, bottom)]} of the MIM arrays, each figure given by its nodes in either order."""
+    grouped = {figure: [] for figure in figures.values()}
+    unknown = []
+    for nodes, units in arrays.items():
+        figure = figures.get(nodes, figures.get(nodes[::-1]))
+        if figure is None:
+            unknown.append(f"{nodes[0]} to {nodes[1]}")
+            continue
+        label = f"{units[0]} and {len(units) - 1} more" if len(units) > 1 else units[0]
+        grouped[figure].append((f"{label}, {nodes[0]} to {nodes[1]}", *nodes))
+    if unknown:
+        raise NetlistError(f"MIM capacitors on nodes with no figure: {', '.join(unknown)}")
+    missing = [figure for figure, pairs in grouped.items() if not pairs]
+    if missing:
+        raise NetlistError(f"no MIM capacitor for {', '.join(missing)}")
+    return grouped
+
+
 def _node(signals, node, size):
     if node == GROUND:
         return np.zeros(size)

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from oramp.measure import MeasureError
-from oramp.stress import (NFET, PFET, Element, NetlistError, capacitor_arrays, flatten, junctions, read_subcircuits,
-                          terminal_pairs, worst_difference, worst_forward)
+from oramp.stress import (NFET, PFET, Element, NetlistError, array_figures, capacitor_arrays, flatten, junctions,
+                          read_subcircuits, terminal_pairs, worst_difference, worst_forward)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -40,7 +40,26 @@ def test_the_pump_and_passives():
     arrays = capacitor_arrays(elements)
     assert len(arrays[("xpump.n3", "PL3")]) == 11
     assert arrays[("xpump.nb", "xpump.nbm")] == ["xpump.xo.xcb_top"]
-    assert len(arrays[("VOUT", "VSS")]) == 276
+    assert len(arrays[("VOUT", "VSS")]) == len(arrays[("VSS", "VOUT")]) == 138
+
+
+def test_array_figures_take_nodes_in_either_order():
+    arrays = {("VOUT", "VSS"): ["xa1", "xa2"], ("VSS", "VOUT"): ["xb1"], ("fb", "VSS"): ["xc1"]}
+    grouped = array_figures(arrays, {("VOUT", "VSS"): "cout_v", ("fb", "VSS"): "tap_v"})
+    assert grouped == {"cout_v": [("xa1 and 1 more, VOUT to VSS", "VOUT", "VSS"), ("xb1, VSS to VOUT", "VSS", "VOUT")],
+                       "tap_v": [("xc1, fb to VSS", "fb", "VSS")]}
+    signals = {"VOUT": np.full(11, 4.6), "fb": np.full(11, 1.2)}
+    worst = worst_difference(T, signals, grouped["cout_v"])
+    assert (worst.value, worst.label) == pytest.approx((4.6, "xa1 and 1 more, VOUT to VSS"))
+
+
+@pytest.mark.parametrize("arrays, message", [
+    ({("VOUT", "VSS"): ["xa1"], ("fb", "VOUT"): ["xf1"]}, "no figure: fb to VOUT"),
+    ({("VSS", "VOUT"): ["xb1"]}, "no MIM capacitor for tap_v"),
+])
+def test_array_figures_fail_on_unknown_or_missing_arrays(arrays, message):
+    with pytest.raises(NetlistError, match=message):
+        array_figures(arrays, {("VOUT", "VSS"): "cout_v", ("fb", "VSS"): "tap_v"})
 
 
 def test_terminal_pairs_follow_drain_gate_source_body():

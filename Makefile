@@ -6,7 +6,7 @@ RUNS = build/signoff/oramp.sim
 
 # the drawn cells that signoff/oramp.toml simulates from their extraction; every target that
 # simulates the macro needs them and the controller's RTL
-LAYOUT_CELLS = oramp_pump oramp_divider oramp_clkgen oramp_comparator
+LAYOUT_CELLS = oramp_pump oramp_divider oramp_clkgen oramp_comparator oramp_cout
 LAYOUTS = $(LAYOUT_CELLS:%=build/layout/%.gds)
 MACRO = rtl $(LAYOUTS)
 
@@ -134,6 +134,7 @@ layout_png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_divider.gds doc/oramp_divider_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_comparator.gds doc/oramp_comparator_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_clkgen.gds doc/oramp_clkgen_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_cout.gds doc/oramp_cout_layout.png
 
 # parasitic capacitance of the pump nodes in the extracted pump, and what the layout adds to FB
 # in the extracted divider beyond its MIM units' own, each unit extracted alone

@@ -568,3 +568,19 @@ a9e320e, the same figures).
      - model against transistors (mV)
      - 0.08, 0.32, 0.44
      - 0.14, 0.23, 0.38
+
+Output capacitor: stacked pairs against LVS and the stress figures
+------------------------------------------------------------------
+
+The output capacitor's netlist gave both units of a stacked pair from VOUT to
+VSS. In a stack the bottom plate of the m3_2 unit is the metal4 top plate of
+the m3_1 unit, so a drawn array extracts every m3_2 unit from VSS to VOUT,
+and LVS, which swaps neither terminal of a MIM, would have failed on all 138.
+``cells/gen_passives.py`` now writes each m3_2 unit from VSS to VOUT, and the
+drawn cell matches it (Output capacitor layout).
+
+The stress post script then stopped on the new netlist with "MIM capacitors
+on nodes with no figure: VSS to VOUT", and its test on the cell netlists
+failed, because the script took each MIM array's nodes in one order only. A
+stress figure now takes its nodes in either order, so mim_cout_v covers both
+units of every pair.

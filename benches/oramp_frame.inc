@@ -1,6 +1,7 @@
 * common frame of the macro benches: supply, clock and reference through real
 * source impedances, the macro, and its load; the deck sets rl, en_at, slow_at
-* (slow rises then) and slow0 (slow before that), and may set auto_level
+* (slow rises then) and slow0 (slow before that), and after the include may set auto_level
+* (auto from the start) or auto_at (auto rises then)
 vsup vdd_src 0 {vdd}
 rsup supply vdd 1
 
@@ -24,8 +25,8 @@ ven en_src 0 pwl(0 0 {en_at} 0 {en_at + 1n} {vdd})
 ren en_src en 1k
 vslow slow_src 0 pwl(0 {slow0} {slow_at} {slow0} {slow_at + 1n} {vdd})
 rslow slow_src slow 1k
-.param auto_level=0
-vauto auto_src 0 {auto_level}
+.param auto_level=0 auto_at=100
+vauto auto_src 0 pwl(0 {auto_level} {auto_at} {auto_level} {auto_at + 1n} {vdd})
 rauto auto_src auto 1k
 rload vout 0 {rl}
 xdut vdd 0 vout clk vref en slow auto mode oramp

@@ -20,7 +20,7 @@ def main(record, image):
     upper.plot(time_us, data["vout"], linewidth=0.8)
     upper.axhline(4.5, color="grey", linewidth=0.5)
     upper.set_ylabel("VOUT (V)")
-    upper.set_title("Enable at 1 us, 40 uA fast, then SLOW and 4 uA at 35 us (four blocks extracted, tt)")
+    upper.set_title("Enable at 1 us, 40 uA fast, then automatic mode and 4 uA at 21 us (tt)")
     lower.plot(time_us, data["mode"], linewidth=0.8, color="tab:orange")
     lower.set_ylabel("MODE (V)")
     lower.set_xlabel("time (us)")

@@ -458,8 +458,8 @@ def test_regulation_skip(tmp_path):
     assert figures["firings"] == 39
 
 
-def enable_record(folder, fast_final, slow_final, tau=2e-6, bump=(0.0, 0.0, 0.0)):
-    en_time, slow_time, stop = 1.0125e-6, 35.0125e-6, 75e-6
+def enable_record(folder, fast_final, slow_final, tau=1e-6, bump=(0.0, 0.0, 0.0), mode_edges=(24e-6,)):
+    en_time, slow_time, stop = 1.0125e-6, 21.0125e-6, 46e-6
     fast_slots = np.arange(int(en_time / PERIOD) + 1, int(slow_time / PERIOD))
     slow_slots = np.arange(fast_slots[-1] + 8, int(stop / PERIOD) - 1, 8)
     slots = np.concatenate([fast_slots, slow_slots])
@@ -481,7 +481,10 @@ def enable_record(folder, fast_final, slow_final, tau=2e-6, bump=(0.0, 0.0, 0.0)
     vout = np.where(t < slow_time, fast, slow) + ripple
     begin, length, height = bump
     vout = vout + np.where((t >= begin) & (t < begin + length), height, 0.0)
-    write_record(folder / "enable.txt", {"time": t, "vout": vout, "pl1": pl1, "en": en})
+
+    # mode starts fast and toggles at each of mode_edges
+    mode = VDD * (np.searchsorted(np.asarray(mode_edges), t, side="right") % 2 == 0)
+    write_record(folder / "enable.txt", {"time": t, "vout": vout, "pl1": pl1, "en": en, "mode": mode})
     return tau * math.log(50)
 
 
@@ -495,10 +498,26 @@ def test_enable_script(tmp_path, fast_final, slow_final, worst):
     assert figures["settle_us"] == pytest.approx(settle * 1e6, abs=0.1)
     assert figures["worst_error_mv"] == pytest.approx(worst, abs=0.2)
     assert figures["overshoot_mv"] == pytest.approx(0, abs=0.5)
+    assert (figures["mode_fast"], figures["mode_final"], figures["mode_changes"]) == (1, 0, 0)
 
 
-@pytest.mark.parametrize("bump, above", [((15e-6, 3e-6, 0.04), 40), ((15e-6, 0.5e-6, 0.04), 20),
-                                         ((36e-6, 3e-6, 0.04), 0)])
+# changes are counted from 10 us after the step to automatic mode, at 31.0125 us
+@pytest.mark.parametrize("edges, fast, final, changes", [
+    ((24e-6,), 1, 0, 0),
+    ((), 1, 1, 0),
+    ((24e-6, 33e-6, 40e-6), 1, 0, 2),
+    ((24e-6, 40e-6), 1, 1, 1),
+    ((18e-6,), 0, 0, 0),
+])
+def test_enable_script_mode(tmp_path, edges, fast, final, changes):
+    enable_record(tmp_path, 4.51, 4.5, mode_edges=edges)
+    done, figures = run_post("enable.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert (figures["mode_fast"], figures["mode_final"], figures["mode_changes"]) == (fast, final, changes)
+
+
+@pytest.mark.parametrize("bump, above", [((5e-6, 3e-6, 0.04), 40), ((5e-6, 0.5e-6, 0.04), 20),
+                                         ((30e-6, 3e-6, 0.04), 0)])
 def test_enable_script_overshoot(tmp_path, bump, above):
     enable_record(tmp_path, 4.51, 4.5, tau=0.5e-6, bump=bump)
     done, figures = run_post("enable.py", tmp_path)

@@ -11,7 +11,7 @@ oramp automatic mode at 40 uA
 set num_threads=1
 option numdgt=12
 save v(vout) v(mode) v(xdut.pl1)
-tran 0.5n 20u
+tran 0.5n 16u
 let vout = v(vout)
 let mode = v(mode)
 let pl1 = v(xdut.pl1)

@@ -8,7 +8,7 @@ oramp regulation at 4 uA and 2.5 MHz
 set num_threads=1
 option numdgt=12
 save v(vout) v(xdut.pl1) v(vdd) i(vsup) @rload[i]
-tran 0.5n 30u
+tran 0.5n 22u
 let pl1 = v(xdut.pl1)
 let idd = -i(vsup)
 let iload = @rload[i]

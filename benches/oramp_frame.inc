@@ -2,6 +2,13 @@
 * source impedances, the macro, and its load; the deck sets rl, en_at, slow_at
 * (slow rises then) and slow0 (slow before that), and after the include may set auto_level
 * (auto from the start) or auto_at (auto rises then)
+
+* solver and tolerance
+* klu and reltol at 2e-3 take a third off the extracted macro's run time, and move the regulation
+* figures by under 0.1 mV. xtrtol is left alone: with the co-simulated controller ngspice holds
+* trtol at 1, and at 7 the tt ripple came out twice as large
+.options klu reltol=2e-3
+
 vsup vdd_src 0 {vdd}
 rsup supply vdd 1
 

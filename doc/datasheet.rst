@@ -138,11 +138,11 @@ Electrical characteristics
 Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
 capacitors low) and ff_hot (ff, 1.98 V, 105 C, high). Every figure of the
 macro comes from a transistor-level run in ngspice in which the pump, the
-clock generator, the comparator and the divider are their Magic extractions
-(capacitance only), the output capacitor is its schematic, and the controller
-runs as RTL in Icarus through d_cosim. The column "origin" says so for each
-row, where "extracted" means those four blocks. Figures marked CI come from
-``signoff run`` in the CI run of commit dfa0e02 on a clean clone.
+clock generator, the comparator, the divider and the output capacitor are
+their Magic extractions (capacitance only), and the controller runs as RTL in
+Icarus through d_cosim. The column "origin" says so for each row, where
+"extracted" means those five blocks. Figures marked CI come from ``signoff
+run`` in the CI run of commit e015dbe on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -156,45 +156,45 @@ row, where "extracted" means those four blocks. Figures marked CI come from
      - Run, origin
    * - mean output, 40 uA, fast
      - 4.32 to 4.68 V
-     - 4.5097 V
-     - 4.5035 V
-     - 4.5162 V
+     - 4.5093 V
+     - 4.5033 V
+     - 4.5153 V
      - regulation_fast, CI, extracted
    * - mean output, 4 uA, slow
      - 4.32 to 4.68 V
-     - 4.5118 V
-     - 4.5056 V
+     - 4.5119 V
+     - 4.5054 V
      - 4.5184 V
      - regulation_slow, CI, extracted
    * - ripple, 40 uA, fast
      - at most 150 mV p-p
-     - 29.4 mV
-     - 18.5 mV
-     - 39.8 mV
+     - 28.1 mV
+     - 17.6 mV
+     - 37.9 mV
      - regulation_fast, CI, extracted
    * - step of one firing, 40 uA, fast
      -
-     - 25.4 mV
-     - 14.0 mV
-     - 36.4 mV
+     - 24.3 mV
+     - 13.3 mV
+     - 35.1 mV
      - regulation_fast, CI, extracted
    * - enable to within 2 %, 40 uA
      - at most 15 us
-     - 5.44 us
-     - 7.44 us
-     - 4.14 us
+     - 5.64 us
+     - 7.79 us
+     - 4.24 us
      - enable, CI, extracted
    * - overshoot after enable, above the fast phase's final mean
      - at most 20 mV
-     - 1.37 mV
-     - 1.04 mV
-     - 2.31 mV
+     - 1.94 mV
+     - 1.21 mV
+     - 2.74 mV
      - enable, CI, extracted
    * - mean shift, 100 mV 10 MHz square on VDD
      - at most 30 mV
-     - 0.94 mV
-     - 1.51 mV
-     - 0.43 mV
+     - 0.73 mV
+     - 1.15 mV
+     - 0.68 mV
      - supply_ripple, CI, extracted
    * - supply current, 4 uA, slow, 1.8 V, 27 C
      - at most 80 uA
@@ -210,16 +210,16 @@ row, where "extracted" means those four blocks. Figures marked CI come from
      - flow, CI, the flow's power report
    * - efficiency, 40 uA, fast
      - at least 40 % (stretch)
-     - 45.7 %
+     - 45.6 %
      -
      -
      - regulation_fast, CI, extracted
    * - comparator offset sigma, 40 samples
      - at most 4 mV
-     - 0.93 mV
+     - 0.88 mV
      -
      -
-     - comparator_offset, CI, extracted comparator
+     - comparator_offset, CI, extracted divider and comparator
    * - comparator offset without mismatch
      - within 0.5 mV
      - -0.025 mV
@@ -243,18 +243,18 @@ row, where "extracted" means those four blocks. Figures marked CI come from
      - slow
      - slow
      - slow
-     - auto_light, CI, extracted
-   * - mode changes after 10 us, 4 and 40 uA
+     - enable, automatic phase after 40 uA, CI, extracted
+   * - mode changes after 10 and 8 us, 4 and 40 uA
      - at most 1
      - 0, 0
      - 0, 0
      - 0, 0
-     - auto_light, auto_heavy, CI, extracted
+     - enable, auto_heavy, CI, extracted
    * - model against transistors, mean at 40 uA
      - at most 40 mV
-     - 0.14 mV
-     - 0.23 mV
-     - 0.38 mV
+     - 0.44 mV
+     - 0.49 mV
+     - 0.11 mV
      - model, CI, model and extracted
    * - pump capacity into 4.50 V, every cycle
      - at least 48 uA
@@ -271,8 +271,8 @@ Typical curves
 
 .. figure:: enable_tt.png
 
-   Start-up from EN at 1 us, 40 uA in fast mode, then SLOW = 1 and 4 uA from
-   35 us (``make main``, tt, the four drawn blocks extracted).
+   Start-up from EN at 1 us, 40 uA in fast mode, then AUTO = 1 and 4 uA from
+   21 us (``make main``, tt, the five drawn blocks extracted).
 
 .. figure:: load_sweep.png
 
@@ -290,7 +290,7 @@ Typical curves
 
    Comparator input offset over 40 fixed-seed mismatch samples
    (``make offset_histogram``, tt, schematic, made before the comparator was
-   drawn; the extracted comparator gives a sigma of 0.93 mV in CI).
+   drawn; the extracted divider and comparator give a sigma of 0.88 mV in CI).
 
 .. figure:: load_step.png
 
@@ -333,18 +333,24 @@ Layout
    The clock generator, 79.2 by 78.6 um, drawn by ``layout/oramp_clkgen.tcl``
    (doc/front_end_layout.rst).
 
-Four blocks are drawn: the pump, the comparator, the divider and the clock
-generator. Each passes Magic's and KLayout's DRC and LVS against its
-schematic in its own configuration, and holds its own rows there on its
-extraction (CI run of dfa0e02). With the plates clocked every cycle by the
+.. figure:: oramp_cout_layout.png
+
+   The output capacitor, 384.9 by 412.2 um, drawn by ``layout/oramp_cout.tcl``
+   (doc/output_capacitor.rst).
+
+Five blocks are drawn: the pump, the comparator, the divider, the clock
+generator and the output capacitor. Each passes Magic's and KLayout's DRC and
+LVS against its schematic in its own configuration, and holds its own rows
+there on its extraction (CI run of e015dbe). With the plates clocked every cycle by the
 clock generator and 40 uA drawn, the extracted pump gives 6.080, 5.275 and
 6.910 V at tt, ss_cold and ff_hot against at least 4.55 V. The divider's dc
 tap ratio is within 0.001 % of 12/45 at every corner, and its tap follows a
 fast output step at 0.998 to 1.004 of that ratio. The extracted clock
 generator driving the extracted pump overlaps its plates by 0.227 to 0.464
-ns and never lets both plates of a pair fall low. The speed controller is
-placed and routed by the stock OpenROAD flow (below). The output capacitor
-is not drawn, and no top cell joins the blocks yet.
+ns and never lets both plates of a pair fall low. The extracted output
+capacitor gives 524, 466 and 585 pF from VOUT to VSS, of which 4.2, 4.8 and
+3.8 % lies outside the MIM models. The speed controller is placed and routed
+by the stock OpenROAD flow (below). No top cell joins the blocks yet.
 
 Speed controller
 ~~~~~~~~~~~~~~~~
@@ -394,11 +400,10 @@ and ff at -40 C and 1.95 V, with a 5 % derate.
      - same
    * - violations, setup and hold slack
      - 0, 14.29 ns, 0.129 ns
-     - flow, CI run of dfa0e02, and ``signoff sim signoff/oramp.toml
-       flow`` at f83aa18
+     - flow, CI run of e015dbe
    * - gate-level bench failures
      - 0
-     - ``signoff sim signoff/oramp.toml logic_gates``, f83aa18
+     - logic_gates, CI run of e015dbe
    * - unknown outputs after reset, gate level
      - 0
      - same

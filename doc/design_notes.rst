@@ -614,3 +614,267 @@ on nodes with no figure: VSS to VOUT", and its test on the cell netlists
 failed, because the script took each MIM array's nodes in one order only. A
 stress figure now takes its nodes in either order, so mim_cout_v covers both
 units of every pair.
+
+Enable: the automatic phase never began
+---------------------------------------
+
+The first run of the enable deck with an automatic second phase set auto_at
+on its first ``.param`` line, ahead of ``.include oramp_frame.inc``. The
+frame's own ``.param auto_level=0 auto_at=100`` came later and held, so AUTO
+never rose, and the controller stayed fast through the 4 uA phase (mode_final
+1 at tt, and the auto_slow_at_4ua row missed). The deck now sets auto_at after
+the include, as supply_ripple sets its ripple and window, and the same run
+ends slow with no mode change.
+
+Simulator: trtol with the co-simulated controller
+-------------------------------------------------
+
+Because the macro benches contain XSPICE devices (the controller in d_cosim and
+its bridges), ngspice holds the truncation tolerance trtol at 1 instead of 7.
+With ``.options xtrtol=7`` a 3 us regulation_fast run took 22 s instead of
+33 s and its mean moved by 16 uV, but the whole 15 us runs went wrong. With
+the output capacitor extracted, regulation_fast at tt gave a ripple of
+52.97 mV against 28.09 mV, and at ss_cold a supply current of 277.9 uA
+against 241.8 uA. xtrtol at 2 and 3 and reltol at 5e-3 moved the ss_cold
+ripple to 15.6, 30.0 and 21.1 mV against 17.6 mV. The macro benches keep
+ngspice's trtol and take only KLU and reltol at 2e-3, which give the same
+means to 0.1 mV and ripple within 0.1 mV at the three corners (CI: two cores).
+
+CI: two cores
+-------------
+
+A landing must finish .ci/run within 120 minutes of wall time on a machine
+that may have only 2 cores, and the whole-macro configuration still to come
+needs about 30 CPU-minutes of that. Everything else is therefore held to
+150 CPU-minutes (user and system, children included). The CI runs of commits
+dfa0e02 and a9e320e took 199.7 and 189.5 CPU-minutes on 8 cores, and .ci/run
+started the macro's configuration with ``-j 7`` beside a chain of one-job
+runs, which on 2 cores would have put eight runs on two cores against
+signoff's wall-clock time-outs.
+
+.ci/run now takes its job counts from ``nproc`` and never starts more runs
+than there are cores. With six cores or more the macro's configuration takes
+all but one core and the drawn cells' configurations run one after another on
+the last. With fewer, each configuration takes every core in turn, because the
+macro's configuration alone would otherwise hold one core for most of the
+run. It prints the minutes of each run from its logs (``oramp/run_times.py``)
+and the whole run's CPU time beside its wall time.
+
+No row, corner or sample count was dropped. The cost came down by these
+changes, each in its own commit:
+
+- The stress rows take their figures from the regulation_fast deck, which
+  simulates the same regulated state from the same start, so stress_loaded
+  (12 us at every corner) is gone.
+- The comparator's offset and the output's trip point come from one 40-sample
+  run of the divider and comparator. The offset is FB against VREF at the
+  trips, with the real divider as FB's source.
+- The enable transient's second phase runs in automatic mode at 4 uA and
+  gives the automatic-mode rows at 4 uA, so auto_light (35 us at every
+  corner) is gone. The fast phase ends at 21 us instead of 35 us.
+- supply_ripple's three windows are 8 us instead of 10 us, regulation_slow
+  runs 22 us instead of 30 us, and auto_heavy 16 us instead of 20 us, with its
+  mode changes counted after 8 us.
+- The macro benches run with KLU and reltol at 2e-3, which take about a third
+  off each run (Simulator: trtol with the co-simulated controller).
+
+The clean-clone CI run of commit e015dbe, which also draws the output
+capacitor and simulates it extracted in every macro bench, routes the
+controller once in ``make layout`` and adds the output capacitor's
+configuration and the gate-level logic bench, took 127.8 CPU-minutes and
+1416 s of wall time on 8 cores. On 2 cores the same work would take about
+64 minutes of CPU per core and somewhat more of wall time for the runs that
+end last; that was not run.
+
+The table compares each changed figure before (CI run of dfa0e02, four blocks
+extracted) and after (CI run of e015dbe, five blocks extracted) at tt, ss_cold
+and ff_hot. The extracted output capacitor is 524, 466 and 585 pF against its
+schematic's 502, 444 and 563 pF, about 4 % more (Output capacitor layout),
+which lowers the ripple and the step and slows the start a little. On
+regulation_fast alone, KLU left every figure unchanged to 0.1 mV at the three
+corners, and reltol at 2e-3 then moved the ripple by under 0.1 mV (29.32
+against 29.40 mV at tt) with the schematic's output capacitor; the extracted
+capacitor then took the tt ripple from 29.32 to 28.09 mV and the step from
+25.38 to 24.32 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, change
+     - Figure
+     - Before
+     - After
+   * - regulation_fast with the stress figures, 15 us
+     - mean output (V)
+     - 4.5097, 4.5035, 4.5162
+     - 4.5093, 4.5033, 4.5153
+   * -
+     - ripple (mV)
+     - 29.4, 18.5, 39.8
+     - 28.1, 17.6, 37.9
+   * -
+     - largest gate voltage (V)
+     - 3.35, 3.16, 3.46
+     - 3.35, 3.16, 3.46
+   * -
+     - largest MIM voltage (V)
+     - 4.52, 4.51, 4.54
+     - 4.52, 4.51, 4.53
+   * - comparator_offset, one 40-sample run with the divider
+     - offset sigma at tt (mV)
+     - 0.927
+     - 0.882
+   * -
+     - trip point, mean less and plus 3 sigma (mV)
+     - -16.4, 16.2
+     - -16.4, 16.2
+   * - enable, fast phase to 21 us, automatic second phase
+     - settle (us)
+     - 5.44, 7.44, 4.14
+     - 5.64, 7.79, 4.24
+   * -
+     - overshoot (mV)
+     - 1.37, 1.04, 2.31
+     - 1.94, 1.21, 2.74
+   * -
+     - worst mean error (mV)
+     - 11.5, 5.9, 16.4
+     - 11.1, 5.6, 15.1
+   * -
+     - mode at 4 uA, changes
+     - slow, 0 at every corner (auto_light)
+     - slow, 0 at every corner
+   * - supply_ripple, windows 10 to 8 us
+     - mean shift (mV)
+     - 0.94, 1.51, 0.43
+     - 0.73, 1.15, 0.68
+   * - regulation_slow, 30 to 22 us
+     - mean output (V)
+     - 4.5118, 4.5056, 4.5184
+     - 4.5119, 4.5054, 4.5184
+   * -
+     - supply current at tt (uA)
+     - 44.9
+     - 44.9
+   * - auto_heavy, 20 to 16 us
+     - final mode, changes
+     - fast, 0 at every corner
+     - fast, 0 at every corner
+
+The comparator's offset sigma moved from 0.927 to 0.882 mV. FB is now driven
+by the real divider instead of the comparator-alone deck's lumped source
+impedance, and ramps at 1.6 instead of 5 mV/us, and the two causes were not
+separated. The same 40 seeds give the same trip points. The enable overshoot is
+larger only because the fast phase's final mean is now taken 10 to 20 us
+after enable, while the output still creeps up with the divider's time
+constant (3.1 mV over 25 us at tt, fifth round of the design review).
+
+Each run's minutes in the same CI run, from its logs. Every simulation runs
+on one thread and no more runs than cores were started, so a run's minutes
+are close to its CPU time: the model bench's own count of its CPU time was
+5.36, 5.87 and 5.46 minutes against 5.38, 5.89 and 5.48 here. Each bench's
+``minutes`` in signoff/oramp.toml is at least four times its longest run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, run
+     - tt
+     - ss_cold
+     - ff_hot
+     - Total
+   * - oramp: enable
+     - 8.26
+     - 8.96
+     - 8.13
+     - 25.35
+   * - comparator_offset, 40 samples at tt
+     -
+     -
+     -
+     - 14.59
+   * - supply_ripple
+     - 4.60
+     - 5.06
+     - 4.39
+     - 14.05
+   * - model
+     - 5.38
+     - 5.89
+     - 5.48
+     - 16.75
+   * - regulation_slow
+     - 3.13
+     - 3.22
+     - 3.19
+     - 9.54
+   * - auto_heavy
+     - 2.70
+     - 3.16
+     - 2.84
+     - 8.70
+   * - regulation_fast
+     - 2.42
+     - 2.76
+     - 2.41
+     - 7.59
+   * - model_capacity
+     - 1.58
+     - 1.74
+     - 1.65
+     - 4.97
+   * - stress_idle
+     -
+     -
+     - 4.38
+     - 4.38
+   * - clkgen
+     - 0.47
+     - 0.47
+     - 0.41
+     - 1.35
+   * - flow, logic, logic_gates
+     -
+     -
+     -
+     - 1.14
+   * - faults (half_flying_array, pl3_driver_phase, logic_raw_fire)
+     -
+     -
+     -
+     - 9.91
+   * - oramp in all, with its extractions
+     -
+     -
+     -
+     - 118.48
+   * - oramp_pump (pump_loaded, DRC, fault)
+     - 1.07
+     - 2.45
+     - 0.65
+     - 5.72
+   * - oramp_comparator (offset, decisions, DRC, fault)
+     - 1.06
+     - 0.77
+     - 0.59
+     - 4.15
+   * - oramp_cout (capacitance, wiring share, DRC)
+     - 1.20
+     - 1.21
+     - 0.06
+     - 4.11
+   * - oramp_clkgen (clkgen_pump, DRC, extraction)
+     - 1.07
+     - 0.57
+     - 0.97
+     - 3.51
+   * - oramp_divider (tap ratio, DRC, fault)
+     - 0.17
+     - 0.25
+     - 0.12
+     - 1.14
+
+The runs add up to 137.1 minutes against the 127.8 CPU-minutes that the
+shell counted for the whole of .ci/run, which also holds the package
+installation, ``make rtl layout`` (with the controller's flow) and the tests.
+The difference is the wall time that runs spent waiting.

@@ -4,8 +4,10 @@ Design review
 The plan was examined before design by reading it against the specification,
 working concrete cases by hand. Nothing was simulated in the review itself. A
 second round read the first circuit's netlists and waveforms, a third read
-the revised plan against the first circuit's records, and a fourth read the
-plan's next steps (drawing the rest of the macro) against the built project. The tables keep each
+the revised plan against the first circuit's records, a fourth read the
+plan's next steps (drawing the rest of the macro) against the built project,
+and a fifth read the drawn front end and the plan for the hard macro against
+its budgets. The tables keep each
 finding with its failing case, severity, fix and the test or run that now
 covers it. Each result names its run and which blocks it simulated from
 their extraction.
@@ -102,14 +104,15 @@ their extraction.
        kit's voff mismatch alone.
      - The input pair is at least 40 um^2 a device, in moderate or strong
        inversion.
-     - comparator_offset, 40 fixed-seed samples. The trip point of divider
-       and comparator together is a row of trip_mismatch (40 samples at tt,
-       mean and 3 sigma within 45 mV): sigma 4.68 mV while designing
-       (stress page).
+     - comparator_offset, 40 fixed-seed samples of the extracted divider and
+       comparator, which also give the trip point of the two together as the
+       trip_spread row (mean and 3 sigma within 45 mV): sigma 4.68 mV while
+       designing (stress page), -16.4 and 16.2 mV in the CI run of e015dbe.
    * - R9
      - minor
      - Enable's run time and the strobe path's current were under-counted.
-     - Enable runs 34 us fast and 25 us slow, and its tt run was timed first.
+     - Enable runs 20 us fast and 25 us in automatic mode at 4 uA, and its tt
+       run was timed first.
        The strobe path is in the clock generator's budget.
      - CPU and wall time of the CI run in the README. regulation_slow
        idd_ua at tt. The controller's current is the flow's estimate,
@@ -185,7 +188,7 @@ their extraction.
        the MIM model valid.
      - The boost capacitor is two 30 um units in series. Their midpoint has
        no DC path, so the benches set its charge by an initial condition.
-     - The stress rows of stress_loaded at every corner and stress_idle at
+     - The stress rows of regulation_fast at every corner and stress_idle at
        ff_hot in CI, and ``make stress``, which adds ss at -40 C and 1.98 V:
        each boost MIM at most 2.37 V and every MIM at most 4.54 V regulated on
        the extracted pump. With the loop open at ff_hot the output capacitor,
@@ -209,9 +212,9 @@ their extraction.
        at 40 uA, ff_hot (model, and the transistors at 40 uA), lower than the
        plan's 3.1 to 4.2 and 7.5. Slow after at most 4 firings in 64 cycles
        sits between them (model records, doc/model.rst).
-     - auto_light and auto_heavy at every corner on the extracted pump in CI
-       (run of 31902dc): slow at 4 uA, fast at 40 uA, no mode change after
-       the first 10 us.
+     - auto_heavy and the enable bench's automatic phase at 4 uA at every
+       corner in CI, five blocks extracted (run of e015dbe): fast at 40 uA,
+       slow at 4 uA, no mode change after the first 8 and 10 us.
    * - F5
      - minor
      - A model without the charge returned at the plate edges overstates the
@@ -253,9 +256,12 @@ their extraction.
      - major
      - The output capacitor's netlist writes each stacked pair with both top
        plates on VOUT, which a drawn array cannot match.
-     - To be fixed with the output capacitor's drawing: m3_2 written from VSS
-       to VOUT.
-     - Open until the output capacitor is drawn (pending list, oramp_cout).
+     - ``cells/gen_passives.py`` writes each pair as m3_1 from VOUT to VSS and
+       m3_2 from VSS to VOUT, so that metal4 carries VOUT and metal3 and
+       metal5 carry VSS, and ``layout/oramp_cout.tcl`` draws it so.
+     - LVS of signoff/oramp_cout.toml in the CI run of e015dbe: 276 devices
+       and both ports match; every macro bench simulates the extracted
+       capacitor (Output capacitor layout).
    * - B4
      - major
      - CI took 29 to 33 minutes before three more blocks were drawn, and
@@ -264,7 +270,8 @@ their extraction.
        figures before and after in the design notes), the divider fault moved
        to a short bench, and the drawn cells' configurations run beside the
        macro's.
-     - The CI wall time in the README.
+     - The CI wall time in the README, and the CPU budget of the fifth
+       round (V1).
    * - B5
      - major
      - A planned over-voltage limit has no reference that can hold it: a
@@ -280,3 +287,54 @@ their extraction.
        its configuration lists.
      - The README's two commands on a fresh clone with an empty HOME, and
        .ci/run, which calls ``make test``.
+   * - V1
+     - major
+     - CI took 190 to 200 CPU-minutes, so a 2-core machine would not finish
+       it within the 120 minutes that a landing allows, and the whole-macro
+       configuration still to come needs about 30 more.
+     - Everything but the whole-macro configuration is held to 150
+       CPU-minutes, and .ci/run prints its CPU time beside its wall time. The
+       stress rows come from the regulation_fast deck, one 40-sample run gives
+       the offset and the trip point, the enable transient's second phase
+       gives the automatic mode at 4 uA, three windows are shorter, and the
+       macro benches run with KLU and reltol at 2e-3. No row, corner or
+       sample count was dropped (design notes, CI: two cores).
+     - The clean-clone CI run of e015dbe: 127.8 CPU-minutes and 1416 s of
+       wall time on 8 cores, with each run's minutes in the design notes.
+   * - V2
+     - minor
+     - The specification's comparator_offset row still said "schematic"
+       while it ran on the extracted comparator.
+     - The locked limits file names the drawn comparator, and the project
+       keeps an equal copy.
+     - The lock check of every configuration in CI.
+   * - V3
+     - major
+     - .ci/run fixed ``-j 7`` beside a chain of one-job runs, so a 2-core
+       machine would run eight at a quarter speed each, and signoff's
+       wall-clock time-outs would end them.
+     - Job counts come from ``nproc`` and never exceed the cores. Each
+       bench's ``minutes`` is at least four times its longest run.
+     - .ci/run; the per-run table of the CI run of e015dbe in the design
+       notes (the longest run, enable at ss_cold, 8.96 minutes against its
+       40).
+   * - V7
+     - major
+     - Nothing simulated the routed controller: the logic bench ran on the
+       RTL and the macro benches run it in d_cosim.
+     - ``make logic_gates`` runs the self-checking bench and the reset test
+       on the flow's final netlist in Icarus with the kit's cell models, the
+       thresholds given as defines. The bench compares 5 ns after each edge,
+       after the cells' unit delays.
+     - The logic_gates_bench and logic_gates_reset rows in CI (run of
+       e015dbe): no failure and no unknown output.
+   * - V10
+     - major
+     - The flow bench empties build/flow during sign-off, so a layout that
+       read the controller's GDS from there would lose it mid-run.
+     - ``make layout`` routes the controller once in build/layout_flow and
+       copies its GDS and final Verilog to build/layout, rerouted only when
+       its sources change, and ``flow/gate_netlist.py`` types out its
+       gate-level netlist there.
+     - .ci/run's ``make rtl layout`` on a clean clone, then the flow bench
+       and logic_gates in the same sign-off (run of e015dbe).

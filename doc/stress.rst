@@ -31,10 +31,10 @@ the run's post.log.
      - Case
      - Run length
      - Window
-   * - stress_loaded
+   * - regulation_fast
      - regulated, 40 uA (112.5 kOhm)
-     - 12 us
-     - 2 to 12 us
+     - 15 us
+     - 2 to 15 us
    * - stress_idle
      - regulated, no load
      - 30 us
@@ -44,11 +44,16 @@ the run's post.log.
      - 16 us from about 7.1 V out
      - 6 to 16 us
 
-stress_loaded holds project rows at every corner. stress_idle holds the same
-rows at ff_hot only. Without load the pump fires once in about 28 us, so the
-run costs 3.5 CPU-minutes, and its figures lie within 30 mV of the loaded
-run at ff_hot and within 5 mV at ss, -40 C and 1.98 V. The open-loop deck is
-a record only.
+The regulated case at 40 uA is the regulation_fast deck, which saves the
+pump's nodes and plates beside the output and runs this page's post script
+after its own, so the stress rows hold at every corner without a run of
+their own. Until the CI run of e015dbe it was a deck of its own,
+stress_loaded, 12 us long from the same start, and the tables below come
+from that deck. stress_idle holds the same rows at ff_hot only. Without load
+the pump fires once in about 28 us, so the run costs 4.4 CPU-minutes with
+five blocks extracted, and its figures lie within 30 mV of the loaded run at
+ff_hot and within 5 mV at ss, -40 C and 1.98 V. The open-loop deck is a
+record only.
 
 The node nbm between the two boost MIMs has no DC path. Each deck gives it an
 initial value halfway between nb and PLB, where an uncharged pair of equal
@@ -351,8 +356,9 @@ at 1.98 V), 197 s and 192 s (stress_idle) and 202 s (stress_open).
      -
      -
 
-The rows add about 8.5 CPU-minutes to CI: stress_loaded at three corners and
-stress_idle at ff_hot.
+These rows added about 8.5 CPU-minutes to CI with the pump extracted alone.
+Since the CI run of e015dbe only stress_idle at ff_hot runs for them, 4.4
+CPU-minutes with five blocks extracted.
 
 Output trip point
 -----------------
@@ -414,8 +420,10 @@ The MIM units vary by 0.021 % each and only move the small ramp lag.
      - 0.26615
      - 0.26709
 
-The run is ``signoff sim signoff/oramp.toml trip_mismatch --corner tt
---samples 40``. Its row trip_spread holds the mean less and plus 3 sigma,
+The run was ``signoff sim signoff/oramp.toml trip_mismatch --corner tt
+--samples 40``. In signoff/oramp.toml the same deck is now the bench
+comparator_offset, which also takes the comparator's offset from FB at the
+trips, and its row trip_spread holds the mean less and plus 3 sigma,
 -13.01 and 15.05 mV, within 45 mV either side of 4.50 V. The samples run
 with the kit's mismatch switch on (MC_MM_SWITCH = 1 in each run's header).
 The same deck with ``--samples 0`` runs with it off and gives a tap ratio of

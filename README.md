@@ -28,73 +28,79 @@ controller from the rate of firings.
 ## Results
 
 Figures from `signoff run` in one run of `.ci/run` on a clean clone of commit
-dfa0e02, with an empty HOME. In every bench of the macro, and in the model's
-block runs, four blocks are their Magic extractions (capacitance only): the
-pump, the clock generator, the comparator and the divider. The cells file of
-each run, at each corner, begins with those four, each "extracted by Magic".
-The output capacitor is its SPICE netlist, and the speed controller runs as
-RTL in Icarus through d_cosim. The values file of the sign-off run labels
-every row of the macro "schematic", because the output capacitor still is.
-Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap low)
-and ff_hot (ff, 1.98 V, 105 C, res and cap high). The reference manual of the
-macro is doc/datasheet.rst.
+e015dbe, with an empty HOME, on 8 cores: 1416 s of wall time and 127.8 min
+of CPU time (user and system, children included). In every bench of the
+macro, and in the model's block runs, five blocks are their Magic extractions
+(capacitance only): the pump, the clock generator, the comparator, the
+divider and the output capacitor. The cells file of each macro run, at each
+corner, holds those five, each "extracted by Magic". The speed controller
+runs as RTL in Icarus through d_cosim, so the values file of the sign-off run
+labels the macro's rows "schematic". Corners: tt (tt, 1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, res and cap low) and ff_hot (ff, 1.98 V, 105 C, res and
+cap high). The reference manual of the macro is doc/datasheet.rst.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| mean output, 40 uA, 20 MHz | 4.32 to 4.68 V | 4.5097 V | 4.5035 V | 4.5162 V | regulation_fast |
-| mean output, 4 uA, 2.5 MHz | 4.32 to 4.68 V | 4.5118 V | 4.5056 V | 4.5184 V | regulation_slow |
-| ripple, 40 uA, 20 MHz | at most 150 mV | 29.4 mV | 18.5 mV | 39.8 mV | regulation_fast |
-| enable to within 2 %, 40 uA | at most 15 us | 5.44 us | 7.44 us | 4.14 us | enable |
-| mean shift under 100 mV supply square | at most 30 mV | 0.94 mV | 1.51 mV | 0.43 mV | supply_ripple |
-| comparator offset sigma, 40 samples (extracted comparator) | at most 4 mV | 0.927 mV | | | comparator_offset |
+| mean output, 40 uA, 20 MHz | 4.32 to 4.68 V | 4.5093 V | 4.5033 V | 4.5153 V | regulation_fast |
+| mean output, 4 uA, 2.5 MHz | 4.32 to 4.68 V | 4.5119 V | 4.5054 V | 4.5184 V | regulation_slow |
+| ripple, 40 uA, 20 MHz | at most 150 mV | 28.1 mV | 17.6 mV | 37.9 mV | regulation_fast |
+| enable to within 2 %, 40 uA | at most 15 us | 5.64 us | 7.79 us | 4.24 us | enable |
+| mean shift under 100 mV supply square | at most 30 mV | 0.73 mV | 1.15 mV | 0.68 mV | supply_ripple |
+| comparator offset sigma, 40 samples (extracted comparator and divider) | at most 4 mV | 0.882 mV | | | comparator_offset |
 | supply current, 2.5 MHz, 4 uA | at most 80 uA | 44.9 uA | | | regulation_slow |
-| worst mean error after enable, fast then slow | at most 180 mV | 11.5 mV | 5.9 mV | 16.4 mV | enable |
-| efficiency, 40 uA, 20 MHz (stretch) | at least 40 % | 45.7 % | | | regulation_fast |
-| ripple at tt (stretch) | at most 75 mV | 29.4 mV | | | regulation_fast |
-| model against transistors, mean at 40 uA | at most 40 mV | 0.14 mV | 0.23 mV | 0.38 mV | model |
+| worst mean error after enable, fast then slow | at most 180 mV | 11.1 mV | 5.6 mV | 15.1 mV | enable |
+| efficiency, 40 uA, 20 MHz (stretch) | at least 40 % | 45.6 % | | | regulation_fast |
+| ripple at tt (stretch) | at most 75 mV | 28.1 mV | | | regulation_fast |
+| model against transistors, mean at 40 uA | at most 40 mV | 0.44 mV | 0.49 mV | 0.11 mV | model |
 | controller testbench failures (RTL, Icarus) | 0 | 0 | | | logic |
 | unknown outputs after reset (RTL, Icarus) | 0 | 0 | | | logic |
 | flow violations, sky130_fd_sc_hd | 0 | 0 | | | flow |
 | worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 14.29 ns, 0.129 ns | | | flow |
 
-The locked texts of the comparator offset and trip rows still say
-"schematic"; in this run both simulated the extracted comparator and divider.
 The project's own rows, in the same run:
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| enable overshoot above the fast phase's final mean | at most 20 mV | 1.37 mV | 1.04 mV | 2.31 mV | enable |
+| enable overshoot above the fast phase's final mean | at most 20 mV | 1.94 mV | 1.21 mV | 2.74 mV | enable |
 | firing density, 40 uA, 20 MHz | at most 0.6 | 0.148 | 0.285 | 0.094 | regulation_fast |
-| automatic mode at 40 uA, final mode and changes after 10 us | fast, at most 1 | fast, 0 | fast, 0 | fast, 0 | auto_heavy |
-| automatic mode at 4 uA, final mode and changes after 10 us | slow, at most 1 | slow, 0 | slow, 0 | slow, 0 | auto_light |
+| automatic mode at 40 uA, final mode and changes after 8 us | fast, at most 1 | fast, 0 | fast, 0 | fast, 0 | auto_heavy |
+| automatic mode at 4 uA after 40 uA in fast mode, final mode and changes after 10 us | slow, at most 1 | slow, 0 | slow, 0 | slow, 0 | enable |
+| controller testbench failures and unknown outputs after reset, routed netlist | 0, 0 | 0, 0 | | | logic_gates |
 | model against the pump firing every cycle at 40 uA | at most 40 mV | 10.0 mV | 5.9 mV | 10.2 mV | model |
 | model's pump capacity into 4.50 V, every cycle | at least 48 uA | 273 uA | 144 uA | 421 uA | model_capacity |
 | shortest plate overlap | at least 0 ns | 0.205 ns | 0.097 ns | 0.288 ns | clkgen |
 | longest plate overlap | at most 0.55 ns | 0.254 ns | 0.130 ns | 0.341 ns | clkgen |
 | both plates low | 0 ns | 0 | 0 | 0 | clkgen |
-| largest gate voltage of a pump device, 40 uA | at most 5.5 V | 3.35 V | 3.16 V | 3.46 V | stress_loaded |
-| largest drain to source voltage, 40 uA | at most 10.5 V | 3.43 V | 3.37 V | 3.46 V | stress_loaded |
-| largest MIM voltage, 40 uA | at most 5.0 V | 4.52 V | 4.51 V | 4.54 V | stress_loaded |
+| largest gate voltage of a pump device, 40 uA | at most 5.5 V | 3.35 V | 3.16 V | 3.46 V | regulation_fast |
+| largest drain to source voltage, 40 uA | at most 10.5 V | 3.42 V | 3.37 V | 3.46 V | regulation_fast |
+| largest MIM voltage, 40 uA | at most 5.0 V | 4.52 V | 4.51 V | 4.53 V | regulation_fast |
 | largest gate, drain-source and MIM voltage, no load | 5.5, 10.5, 5.0 V | | | 3.46, 3.46, 4.54 V | stress_idle |
-| output trip point, mean less and plus 3 sigma, 40 samples | within 45 mV of 4.50 V | -16.4, 16.2 mV | | | trip_mismatch |
+| output trip point, mean less and plus 3 sigma, 40 samples | within 45 mV of 4.50 V | -16.4, 16.2 mV | | | comparator_offset |
 
 The output step of one firing, printed by the regulation benches in the same
-run, is 25.4, 14.0 and 36.4 mV at tt, ss_cold and ff_hot at 40 uA and 20 MHz,
-and 27.1, 15.9 and 38.0 mV at 4 uA and 2.5 MHz. In automatic mode the pump
-fires 9.6, 18.2 and 6.1 times in 64 cycles at 40 uA, against the slow
+run, is 24.3, 13.3 and 35.1 mV at tt, ss_cold and ff_hot at 40 uA and 20 MHz,
+and 26.0, 15.1 and 36.5 mV at 4 uA and 2.5 MHz. In automatic mode the pump
+fires 9.6, 18.4 and 6.0 times in 64 cycles at 40 uA, against the slow
 threshold of at most 4. The model's comparator noise at FB is an estimate from
 .noise of the divider and the extracted preamplifier, 163, 139 and 191 uV
 (model bench, same run). The enable transient at tt is plotted in
-doc/enable_tt.png (`make main` on a fresh clone of dfa0e02, four blocks
+doc/enable_tt.png (`make main` on a fresh clone of e015dbe, five blocks
 extracted).
+
+The extracted output capacitor is about 4 % larger than its MIM models
+(524 pF at tt against 502 pF), mostly because Magic counts the upper metal
+over each unit's lower plate as wiring as well (doc/output_capacitor.rst).
+Every macro figure above carries that excess, which lowers the ripple and the
+step by about as much.
 
 ### Drawn blocks
 
 Each drawn block has its own configuration, signed off in the same CI run.
 Every one ends SIGNOFF PASS: Magic's and KLayout's DRC find nothing, LVS
 matches the schematic, and the extraction holds the block's rows at every
-corner. doc/layout.rst describes the pump and doc/front_end_layout.rst the
-other three.
+corner. doc/layout.rst describes the pump, doc/front_end_layout.rst the
+comparator, divider and clock generator, and doc/output_capacitor.rst the
+output capacitor.
 
 | configuration | cell, size | rows on the extraction | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -105,6 +111,23 @@ other three.
 | | | step_follow within 1 % of 1 | 1.0011 | 0.9979 | 1.0043 |
 | oramp_clkgen.toml | clock generator, 79.2 by 78.6 um | shortest and longest plate overlap, pump on the plates, 0 to 0.55 ns | 0.269, 0.312 ns | 0.413, 0.464 ns | 0.227, 0.265 ns |
 | | | both plates low, wrong and missed firings, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| oramp_cout.toml | output capacitor, 384.9 by 412.2 um | VOUT to VSS, 440 to 600 pF | 524.0 pF | 466.0 pF | 585.3 pF |
+| | | share outside the MIM models, at most 6 % | 4.25 % | 4.78 % | 3.80 % |
+
+The output capacitor is 138 stacked pairs. In a stack the m3_1 top plate and
+the m3_2 bottom plate are one metal4 shape, so its netlist gives each m3_1
+unit from VOUT to VSS and each m3_2 unit from VSS to VOUT: metal4 carries
+VOUT, and metal3 and metal5 carry VSS. Its extraction took 13.5 s.
+
+The speed controller is placed and routed by the stock OpenROAD flow into an
+80 by 80 um die (91 cells, 24 of them flip-flops). `make layout` routes it
+once, in build/layout_flow, and copies its GDS and final Verilog to
+build/layout, because the flow bench empties build/flow during sign-off.
+`flow/gate_netlist.py` types out its gate-level netlist of kit cells as a
+SPICE subcircuit with the ports of cells/oramp_speed.spice, for the LVS of a
+top cell. The self-checking testbench and the reset test run on the routed
+netlist with the kit's cell models in Icarus (logic_gates, above). The
+controller is not yet placed in a top cell.
 
 `make node_cap` (run at commit 7bb37c2, the same divider) gives 22.4 fF of
 wiring on FB in the extracted divider beyond its MIM units' own capacitance,
@@ -118,27 +141,31 @@ against a budget of 50 fF.
 
 ![clock generator layout](doc/oramp_clkgen_layout.png)
 
+![output capacitor layout](doc/oramp_cout_layout.png)
+
+![speed controller layout](doc/oramp_speed_layout.png)
+
 The controller draws no current inside d_cosim, so the supply current leaves
 out its logic. The flow's power report estimates it at 17.2 uA in fast mode
 and 16.8 uA in slow mode at 1.8 V (20 MHz clock, FIRE at a density of 0.15),
 most of it in the clock pins of the flops and the clock tree. Pocket leakage
 to the substrate is left out of every extracted figure, because Magic extracts
 no deep n-well diode; the schematic gives 3.8 nA for the four pockets at
-ff_hot (doc/layout.rst). The three front-end blocks have no deep n-well.
+ff_hot (doc/layout.rst). The other drawn blocks have no deep n-well.
 
 ### Planted faults
 
 Five faults are planted by `signoff run`, each a patch in tests/faults applied
 to a copy, and four are caught. The PL3 driver drawn on the PL2 phase in the
-clock generator's script is caught by the capacity row (0, 0 and 26.5 uA
+clock generator's script is caught by the capacity row (1.1, 0 and 26.5 uA
 against at least 48 uA), and the controller sampling raw FIRE by the logic
 testbench (1321 mismatches). A bottom segment left out of the divider's
 shared counts is caught by the divider's own tap ratio row (0.25 at every
 corner). A strap drawn at both ends of a pair of the comparator's FB load
 segments, which shorts the pair, is caught by the comparator's offset row
-(11.5 to 15.2 mV). The third flying capacitor drawn with 5 of its 11 units is not: the
-model's capacity only falls to 198.6, 102.2 and 309.1 uA, above the 48 uA
-row, and the fault stands in the pending list as a listed miss.
+(11.5 to 15.2 mV). The third flying capacitor drawn with 5 of its 11 units
+is not: the model's capacity only falls to 198.8, 105.5 and 310.4 uA, above
+the 48 uA row, and the fault stands in the pending list as a listed miss.
 
 ### Records
 
@@ -158,7 +185,7 @@ Records made outside CI, each with its run named in its page:
 | comparator offset histogram, 40 samples | `make offset_histogram` | doc/datasheet.rst |
 
 These records were made before the front end was drawn, with the pump as the
-only extracted block, and were not run again with four extracted blocks.
+only extracted block, and were not run again with five extracted blocks.
 
 With the loop open (VREF at VDD in the bench, no load) at ff_hot, the output
 capacitor reaches 7.36 V, the third flying capacitor 5.84 V and the divider's
@@ -182,31 +209,29 @@ MODE in `doc/enable_tt.png`:
 
     python3 -m pip install -r requirements.txt && make main
 
-On a fresh clone of dfa0e02 with an empty HOME it took 11 min 8 s of wall
-time on one core, most of it the 60 us enable run, and 11 min 55 s on a fresh
-clone of a9e320e. The tests:
+On a fresh clone of e015dbe with an empty HOME it took 7 min 57 s of wall
+time on one core, most of it the 46 us enable run. The tests:
 
     python3 -m pip install -r requirements.txt && make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it
-installs its packages, builds the RTL and the generated netlists, runs the
-tests, runs `signoff run` on each configuration in `signoff/` and prints the
-pending list. The macro's configuration runs on seven cores, and the four
-drawn blocks' configurations run one after another beside it on the eighth.
-On 8 cores the run above took 30 min 0 s of wall time (1800 s, at the 30
-minute aim) and 199.7 min of CPU time (user and system, /usr/bin/time). The
-machine was slower during that run than earlier the same day: a fixed Python
-loop took 2.0 s against 1.5 s, so the wall time can move by a few minutes
-from one run to the next. A second clean-clone run, of commit a9e320e (the
-layout scripts' shared primitives moved into layout/draw.tcl, with the same
-GDS), printed the same values table in 28 min 13 s of wall time and 189.5
-min of CPU time.
+installs its packages, builds the RTL, the layouts and the generated
+netlists, runs the tests, runs `signoff run` on each configuration in
+`signoff/` and prints the pending list, each run's minutes and its own CPU
+and wall time. It never starts more runs than `nproc` gives cores. With six
+cores or more the macro's configuration takes all but one and the drawn
+blocks' configurations run one after another on the last; with fewer, each
+configuration takes every core in turn. The run above took 1416 s of wall
+time and 127.8 min of CPU time on 8 cores; the design notes give each run's
+minutes (CI: two cores). Everything but the whole-macro configuration still
+to come is held to 150 CPU-minutes, so that a 2-core machine can finish
+within the 120 minutes that a landing allows. No run on 2 cores was made.
 
 `make logic` compiles and runs the speed controller's self-checking
 testbench and its reset test in Icarus, and `make flow` takes the controller
 through the stock OpenROAD flow for sky130_fd_sc_hd (build/flow, about a
 minute on two threads). Other targets run one bench at one
-corner (`make regulation_fast CORNER=ss_cold`), draw the four drawn blocks
+corner (`make regulation_fast CORNER=ss_cold`), draw the five drawn blocks
 (`make layout`, into build/layout, and `make layout_png` for their pictures)
 and make the records in the table above. Every target that simulates the
 macro builds the layouts first. `make layout` also routes the controller in
@@ -226,8 +251,8 @@ The sweeps run `JOBS` ngspice runs at once (2 unless set).
 | oramp_clkgen | CLK buffer, FIRE AND ALLOW gating latch, phase generator, four plate drivers whose last NMOS waits for replicas of the other pair (plates overlap high, never both low), strobe delay; drawn by layout/oramp_clkgen.tcl |
 | oramp_comparator | resistor-biased NMOS preamplifier in common centroid, StrongARM latch, SR latch; drawn by layout/oramp_comparator.tcl |
 | oramp_divider | 33 over 12 segments of res_high_po (3.3 over 1.2 MOhm) with MIM feed-forward and a trim unit for FB's own load; drawn by layout/oramp_divider.tcl |
-| oramp_cout | 500 pF as 138 stacked pairs of cap_mim_m3_1 and cap_mim_m3_2 |
-| oramp_speed | rtl/oramp_speed.sv (divide by eight, pin or automatic speed) in Icarus through d_cosim, between sky130_fd_sc_hd buffers |
+| oramp_cout | 500 pF as 138 stacked pairs of cap_mim_m3_1 and cap_mim_m3_2; drawn by layout/oramp_cout.tcl |
+| oramp_speed | rtl/oramp_speed.sv (divide by eight, pin or automatic speed) in Icarus through d_cosim, between sky130_fd_sc_hd buffers; routed by the stock flow into build/layout |
 | oramp | top level |
 
 The divider and output capacitor netlists are typed out by
@@ -255,12 +280,13 @@ cells/ holds one subcircuit a file, layout/ the Magic script of each drawn
 block and the script of their pictures, benches/ the ngspice decks and their Python post
 scripts (benches/crossings.toml adds the crossing corners), rtl/ the speed
 controller and its testbenches, flow/ the controller's OpenROAD
-configuration, constraints and run script, oramp/ the measurement code and
-the cycle model, tests/ their tests (cases/ for the project's own inputs,
-faults/ for planted faults), signoff/ the configurations (oramp.toml for
-the macro, and oramp_pump, oramp_comparator, oramp_divider and oramp_clkgen
-for the drawn blocks), the copies of the locked limits and the pending list,
-and doc/ the datasheet, the model page, the design notes, the design review,
-the two layout pages and the corners and stress pages.
+configuration, constraints, run script and gate-level netlist writer,
+oramp/ the measurement code and the cycle model, tests/ their tests (cases/
+for the project's own inputs, faults/ for planted faults), signoff/ the
+configurations (oramp.toml for the macro, and oramp_pump, oramp_comparator,
+oramp_divider, oramp_clkgen and oramp_cout for the drawn blocks), the copies
+of the locked limits and the pending list, and doc/ the datasheet, the model
+page, the design notes, the design review, the three layout pages and the
+corners and stress pages.
 
 The Python packages are numpy, matplotlib and pytest from PyPI.

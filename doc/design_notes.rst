@@ -682,9 +682,14 @@ The clean-clone CI run of commit e015dbe, which also draws the output
 capacitor and simulates it extracted in every macro bench, routes the
 controller once in ``make layout`` and adds the output capacitor's
 configuration and the gate-level logic bench, took 127.8 CPU-minutes and
-1416 s of wall time on 8 cores. On 2 cores the same work would take about
-64 minutes of CPU per core and somewhat more of wall time for the runs that
-end last; that was not run.
+1416 s of wall time on 8 cores. A clean-clone run of commit aa04234 (the same
+circuits and benches, with these documents) held to two cores by ``taskset
+-c 0,1``, so that ``nproc`` gave 2, printed the same values table in 4055 s
+of wall time and 127.3 CPU-minutes. There each configuration ran with
+``-j 2`` in turn. A planted fault reruns its rows in a copy with ``-j 2`` of
+its own while the outer run keeps its other job, so for those minutes three
+runs shared the two cores, and each fault's runs took 8.4 minutes of wall
+time against 4.9 on 8 cores, still far inside their 15-minute time-out.
 
 The table compares each changed figure before (CI run of dfa0e02, four blocks
 extracted) and after (CI run of e015dbe, five blocks extracted) at tt, ss_cold

@@ -300,7 +300,8 @@ their extraction.
        macro benches run with KLU and reltol at 2e-3. No row, corner or
        sample count was dropped (design notes, CI: two cores).
      - The clean-clone CI run of e015dbe: 127.8 CPU-minutes and 1416 s of
-       wall time on 8 cores, with each run's minutes in the design notes.
+       wall time on 8 cores, with each run's minutes in the design notes; a
+       clean-clone run of aa04234 on two cores: 127.3 CPU-minutes and 4055 s.
    * - V2
      - minor
      - The specification's comparator_offset row still said "schematic"

@@ -225,7 +225,9 @@ configuration takes every core in turn. The run above took 1416 s of wall
 time and 127.8 min of CPU time on 8 cores; the design notes give each run's
 minutes (CI: two cores). Everything but the whole-macro configuration still
 to come is held to 150 CPU-minutes, so that a 2-core machine can finish
-within the 120 minutes that a landing allows. No run on 2 cores was made.
+within the 120 minutes that a landing allows. A clean-clone run of aa04234
+held to two cores (`taskset -c 0,1`, so that `nproc` gives 2) printed the
+same values table in 4055 s of wall time and 127.3 min of CPU time.
 
 `make logic` compiles and runs the speed controller's self-checking
 testbench and its reset test in Icarus, and `make flow` takes the controller

@@ -124,12 +124,19 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 build/layout/oramp_divider.gds: cells/oramp_divider.counts
 
+# the top cell places every drawn cell and the routed controller, and writes the LEF abstract
+TOP = build/layout/oramp.gds
+$(TOP): layout/oramp.tcl layout/draw.tcl $(LAYOUTS) build/layout/oramp_speed.gds
+	rm -f $@ build/layout/oramp.mag build/layout/oramp.lef
+	$(MAGIC) $< </dev/null
+	test -s $@ && test -s build/layout/oramp.mag && test -s build/layout/oramp.lef
+
 # the speed controller, routed by the flow in a folder of its own and copied out, because the flow
 # bench empties build/flow during sign-off; it is rerouted only when its sources change
 CONTROLLER = build/layout/oramp_speed.gds build/layout/oramp_speed.v
 GATES = build/layout/oramp_speed_gates.spice
 
-$(CONTROLLER) &: rtl/oramp_speed.sv flow/config.mk flow/constraint.sdc
+$(CONTROLLER) &: rtl/oramp_speed.sv flow/config.mk flow/constraint.sdc flow/run.py
 	python3 flow/run.py --gds build/layout/oramp_speed.gds --verilog build/layout/oramp_speed.v
 
 $(GATES): build/layout/oramp_speed.v flow/gate_netlist.py
@@ -138,8 +145,8 @@ $(GATES): build/layout/oramp_speed.v flow/gate_netlist.py
 # every drawn cell afresh, whatever the times of its sources, so that a patched copy is redrawn;
 # the controller only when it is older than its sources
 layout:
-	rm -f $(LAYOUTS)
-	$(MAKE) --no-print-directory $(LAYOUTS) build/layout/oramp_speed.gds $(GATES)
+	rm -f $(LAYOUTS) $(TOP)
+	$(MAKE) --no-print-directory $(LAYOUTS) build/layout/oramp_speed.gds $(GATES) $(TOP)
 
 layout_png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_pump.gds doc/oramp_pump_layout.png

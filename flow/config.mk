@@ -21,6 +21,11 @@ export DIE_AREA = 0 0 80 80
 export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.5
 
+# hold buffers
+# magic's rules flag the kit's clkdlybuf4s15 (licon.8a) once it is read from GDS, so hold is fixed
+# with plain buffers
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate4sd*
+
 # clock tree
 # twenty registers need no more than clkbuf_4; left free, the tree builder picks clkbuf_16
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4

@@ -56,6 +56,11 @@ def bench():
     return combine(corners, figures("typical", LAYOUT))
 
 
+IMPLANTS = {"hvtp": (78, 44), "nsdm": (93, 44), "psdm": (94, 20)}
+OPPOSITE = {"nsdm": ("psdm",), "psdm": ("nsdm",)}
+IMPLANT_SPACING = 0.38
+
+
 def layout(gds, verilog):
     # old results go first, so that a failed run leaves nothing that make could take as built
     for target in (gds, verilog):
@@ -69,7 +74,34 @@ def layout(gds, verilog):
         target.parent.mkdir(parents=True, exist_ok=True)
         partial = target.with_name(target.name + ".partial")
         shutil.copyfile(source, partial)
+        if target == gds:
+            close_implant_gaps(partial)
         partial.replace(target)
+
+
+def close_implant_gaps(gds):
+    # cells in facing rows leave implant slots of 0.375 um, under the kit's 0.38 um spacing (hvtp.2,
+    # psdm.1, nsdm.1); a closing by half the spacing fills those, less where the other implant lies
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    drawn = {}
+    for name, layer in IMPLANTS.items():
+        index = layout.find_layer(*layer)
+        if index is None:
+            raise FlowError(f"{gds} has no {name} layer")
+        drawn[name] = (index, db.Region(top.begin_shapes_rec(index)).merged())
+    half = round(IMPLANT_SPACING / 2 / layout.dbu)
+    for name, (index, region) in drawn.items():
+        fill = region.sized(half).sized(-half) - region
+        for other in OPPOSITE.get(name, ()):
+            fill -= drawn[other][1]
+        top.shapes(index).insert(fill)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(str(gds), options)
 
 
 def main():

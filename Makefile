@@ -160,6 +160,13 @@ node_cap: layout
 	python3 oramp/node_cap.py build/extracted/oramp_pump.spice --pockets build/layout/oramp_pump_pockets.txt \
 	  --divider build/extracted/oramp_divider.spice --units $(DIVIDER_UNITS)
 
+# coupling from the switching nets onto FB and VREF in the whole macro's extraction, with the
+# bench's 1 pF on VREF
+.PHONY: coupling
+coupling: build/layout/oramp.gds
+	signoff extract signoff/oramp_macro.toml oramp
+	python3 oramp/coupling.py build/extracted/oramp.spice --load VREF=1p
+
 # device stress: regulated at 40 uA (the regulation_fast deck) and without load at ff_hot and
 # at ss, -40 C, 1.98 V, and with the loop open at ff_hot; two runs at a time, then one table
 STRESS_RUNS = "regulation_fast ff_hot" "stress_idle ff_hot" "stress_open ff_hot" \

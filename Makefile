@@ -167,6 +167,15 @@ coupling: build/layout/oramp.gds
 	signoff extract signoff/oramp_macro.toml oramp
 	python3 oramp/coupling.py build/extracted/oramp.spice --load VREF=1p
 
+# antenna check of one cell from its gds, the whole macro by default; magic exits at the end of
+# its input even when the script stops, so the parser needs the run's own sign of completion
+ANTENNA_CELL ?= oramp
+.PHONY: antenna
+antenna: build/layout/$(ANTENNA_CELL).gds
+	mkdir -p build/antenna
+	ANTENNA_CELL=$(ANTENNA_CELL) $(MAGIC) layout/antenna.tcl </dev/null > build/antenna/$(ANTENNA_CELL).log 2>&1
+	python3 oramp/antenna.py build/antenna/$(ANTENNA_CELL).log --cell $(ANTENNA_CELL)
+
 # device stress: regulated at 40 uA (the regulation_fast deck) and without load at ff_hot and
 # at ss, -40 C, 1.98 V, and with the loop open at ff_hot; two runs at a time, then one table
 STRESS_RUNS = "regulation_fast ff_hot" "stress_idle ff_hot" "stress_open ff_hot" \

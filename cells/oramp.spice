@@ -6,4 +6,11 @@ xcmp FB VREF STROBE FIRE VDD VSS oramp_comparator
 xdiv VOUT FB VSS oramp_divider
 xpump VDD VOUT PL1 PL2 PL3 PLB VSS oramp_pump
 xcout VOUT VSS oramp_cout
+* antenna diodes on the input nets, one on each gate's metal3 island in the layout
+xantenna_en_clock VSS EN sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+xantenna_en_speed VSS EN sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+xantenna_slow VSS SLOW sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+xantenna_auto VSS AUTO sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+xantenna_allow VSS ALLOW sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+xantenna_fire VSS FIRE sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
 .ends oramp

@@ -186,6 +186,30 @@ foreach {net riser_x pin_y} {EN 120.0 31.62 AUTO 126.0 45.22 SLOW 132.0 46.58 CL
     rect m3 [expr {$riser_x - 0.2}] [expr {$y - 0.165}] [expr {$speed_x + 0.6}] [expr {$y + 0.165}]
 }
 
+# antenna diodes: the input pins' long metal3 and metal4 runs end on small gates, so each
+# gate's own metal3 island gets a diode: EN, SLOW and AUTO at the controller, EN, ALLOW and FIRE
+# at the clock generator
+device antenna_diode sky130_fd_pr__diode_pw2nd_05v5 [list w 1 l 1]
+foreach {net diode_x diode_y via_x stub_y} [list EN 146.0 260.6 146.0 [expr {$speed_y + 31.62}] \
+        AUTO 146.0 274.6 146.0 [expr {$speed_y + 45.22}] SLOW 142.5 283.6 142.5 [expr {$speed_y + 46.58}]] {
+    place antenna_diode $diode_x $diode_y
+    set step [expr {$stub_y > $diode_y ? -1.0 : 1.0}]
+    set via1_y [expr {$stub_y + $step * 1.0}]
+    rect m1 [expr {$via_x - 0.2}] $diode_y [expr {$via_x + 0.2}] [expr {$via1_y - $step * 0.25}]
+    cuts via1 [expr {$via_x - 0.13}] [expr {$via1_y - 0.13}] [expr {$via_x + 0.13}] [expr {$via1_y + 0.13}]
+    rect m2 [expr {$via_x - 0.2}] [expr {min($via1_y, $stub_y) - 0.25}] [expr {$via_x + 0.2}] [expr {max($via1_y, $stub_y) + 0.25}]
+    cuts via2 [expr {$via_x - 0.14}] [expr {$stub_y - 0.14}] [expr {$via_x + 0.14}] [expr {$stub_y + 0.14}]
+}
+foreach {net riser diode_x diode_y} {EN 9.435 36.0 316.5 ALLOW 11.285 46.5 314.3 FIRE 12.885 50.0 317.0} {
+    set riser_x [expr {$clkgen_x + $riser}]
+    set via_x [expr {$diode_x > $riser_x ? $diode_x - 2.7 : $diode_x + 3.0}]
+    place antenna_diode $diode_x $diode_y
+    rect m1 [expr {min($diode_x, $via_x) - 0.25}] [expr {$diode_y - 0.2}] [expr {max($diode_x, $via_x) + 0.25}] [expr {$diode_y + 0.2}]
+    cuts via1 [expr {$via_x - 0.13}] [expr {$diode_y - 0.13}] [expr {$via_x + 0.13}] [expr {$diode_y + 0.13}]
+    rect m2 [expr {min($riser_x, $via_x) - 0.25}] [expr {$diode_y - 0.25}] [expr {max($riser_x, $via_x) + 0.25}] [expr {$diode_y + 0.25}]
+    cuts via2 [expr {$riser_x - 0.14}] [expr {$diode_y - 0.14}] [expr {$riser_x + 0.14}] [expr {$diode_y + 0.14}]
+}
+
 # controller outputs and FIRE at its top edge, fanned out on metal3
 set speed_top [expr {$speed_y + 80.0}]
 foreach {net pin_x pin_width via_y riser_x} {MODE 188.21 0.66 314.0 180.0 FIRE 188.87 0.26 315.5 184.0 ALLOW 189.79 0.26 317.0 194.0} {

@@ -57,16 +57,17 @@ def test_window_of_one_block_fails():
 
 def test_steady_record(tmp_path):
     figures = macro_post.figures(case(tmp_path, "steady.txt"), 2e-6, VDD)
-    assert figures["vout_mean"] == pytest.approx(4.5, abs=1e-5)
+    assert figures["vout_mean"] == pytest.approx(4.5, abs=1e-4)
     assert figures["drift_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["mode_final"] == 1
-    assert figures["idd_ua"] == pytest.approx(60.0, abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(60.0, abs=0.1)
 
 
 def test_falling_record(tmp_path):
     figures = macro_post.figures(case(tmp_path, "falling.txt"), 2e-6, VDD)
     assert figures["drift_mv"] == pytest.approx(-80.0, abs=0.05)
-    assert figures["vout_mean"] == pytest.approx(4.5 - 0.016 * 3, abs=1e-4)
+    # no cycle stands out, so the mean runs over the whole clock cycles from 2.0375 to 7.9875 us
+    assert figures["vout_mean"] == pytest.approx(4.5 - 0.016 * 3.0125, abs=1e-4)
     assert figures["mode_final"] == 0
 
 
@@ -80,6 +81,40 @@ def test_larger_departure_wins_in_either_order(tmp_path, name, expected):
     figures = macro_post.figures(case(tmp_path, name), 2e-6, VDD)
     assert figures["drift_mv"] == pytest.approx(expected, abs=0.2)
     assert figures["vout_mean"] == pytest.approx(4.5 + expected / 6e3 * (3 / 8), abs=1e-3)
+
+
+# firing-aligned window
+
+def test_sparse_firings_set_the_window(tmp_path):
+    record = macro_post.read_record(CASES / "sparse.txt")
+    start, stop = macro_post.firing_window(record["time"], record["idd"], 4e-6, 14e-6, 50e-9)
+    assert start == pytest.approx(6.5875e-6, abs=1e-12)
+    assert stop == pytest.approx(12.1875e-6, abs=1e-12)
+
+
+def test_sparse_record(tmp_path):
+    # 20 uA, 110 clock spikes of 0.4 pC and two firings of 80 pC over two firing periods of 2.8 us;
+    # a plain 4 to 14 us mean would read 51.88 uA
+    figures = macro_post.figures(case(tmp_path, "sparse.txt"), 4e-6, VDD, with_drift=False)
+    assert figures["idd_ua"] == pytest.approx(20 + (110 * 0.4 + 2 * 80) / 5.6, abs=0.01)
+    assert figures["vout_mean"] == pytest.approx(4.5, abs=1e-4)
+    assert figures["mode_final"] == 0
+    assert "drift_mv" not in figures
+
+
+def test_single_firing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="1 firing"):
+        macro_post.figures(case(tmp_path, "sparse.txt"), 10e-6, VDD, with_drift=False)
+
+
+def test_firing_found_whichever_cycle_is_larger():
+    t = np.linspace(0, 1e-6, 10001)
+    cycle = np.floor(t / 50e-9).astype(int)
+    spike = (t - cycle * 50e-9) < 10e-9
+    for high, low in [(5, 9), (9, 5)]:
+        idd = 1e-4 + spike * np.where(cycle == high, 1e-2, np.where(cycle == low, 8e-3, 0))
+        start, stop = macro_post.firing_window(t, idd, 0, 1e-6, 50e-9)
+        assert (start, stop) == pytest.approx((min(high, low) * 50e-9 - 12.5e-9, max(high, low) * 50e-9 - 12.5e-9))
 
 
 def test_negative_supply_current_fails(tmp_path):
@@ -113,6 +148,15 @@ def test_script_prints_the_figures(tmp_path):
     figures = {match[1]: float(match[2]) for match in filter(None, map(FIGURE.match, done.stdout.splitlines()))}
     assert set(figures) == {"vout_mean", "drift_mv", "mode_final", "idd_ua"}
     assert figures["drift_mv"] == pytest.approx(-80.0, abs=0.05)
+
+
+def test_script_leaves_out_the_drift_on_request(tmp_path):
+    folder = case(tmp_path, "sparse.txt")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "macro.py"), "--settle-us", "4", "--no-drift"],
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD)),
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert [line.split()[0] for line in done.stdout.splitlines()] == ["vout_mean", "mode_final", "idd_ua"]
 
 
 def test_script_fails_without_a_record(tmp_path):

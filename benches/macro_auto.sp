@@ -4,14 +4,15 @@ oramp whole macro in automatic mode at 40 uA and 20 MHz
 
 .param auto_level={vdd}
 
-* rest state: output and pump nodes at their regulated levels
+* start at the regulated output
 * EN stays low until en_at, so the operating point is taken with the controller in reset and
 * its flip-flops start from a known state rather than a metastable one
 .ic v(vout)=4.5
 
-* inner nets of the pump, named as in its drawn cell; the flat macro may name them otherwise
-* the boost capacitor's midpoint has no dc path, so its charge is set here: half way between nb and plb
-.ic v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)=4.1 v(xdut.xpump.n3)=4.1 v(xdut.xpump.nb)=5.5
+* inner net of the pump, named as in its drawn cell; the flat macro may name it otherwise
+* the boost capacitor's midpoint has no dc path, so its charge is set here: half way between nb and plb;
+* the other pump nodes are left free, as they reached their rest levels within 0.5 us of enable in the
+* tt run with five blocks extracted and the controller as kit cells
 .ic v(xdut.xpump.nbm)={(5.5 + vdd)/2}
 
 .control

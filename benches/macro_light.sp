@@ -8,8 +8,9 @@ oramp whole macro at 4 uA and 2.5 MHz
 .ic v(vout)=4.5
 
 * inner nets of the pump, named as in its drawn cell; the flat macro may name them otherwise
+* n2, n3 and nb are set too, because at 4 uA the pump fires only every few microseconds
 * the boost capacitor's midpoint has no dc path, so its charge is set here: half way between nb and plb
-.ic v(xdut.xpump.n1)={vdd} v(xdut.xpump.n2)=4.1 v(xdut.xpump.n3)=4.1 v(xdut.xpump.nb)=5.5
+.ic v(xdut.xpump.n2)=4.1 v(xdut.xpump.n3)=4.1 v(xdut.xpump.nb)=5.5
 .ic v(xdut.xpump.nbm)={(5.5 + vdd)/2}
 
 .control

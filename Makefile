@@ -183,6 +183,24 @@ antenna: build/layout/$(ANTENNA_CELL).gds
 	ANTENNA_CELL=$(ANTENNA_CELL) $(MAGIC) layout/antenna.tcl </dev/null > build/antenna/$(ANTENNA_CELL).log 2>&1
 	python3 oramp/antenna.py build/antenna/$(ANTENNA_CELL).log --cell $(ANTENNA_CELL)
 
+# the whole macro at ss_cold and ff_hot and its light-load supply current at tt, with the controller
+# as transistors; the same decks at tt on the five extracted blocks joined by the schematic, with the
+# controller as kit cells (gates) and in d_cosim (five), give the top level's and the controller's shares
+MACRO_RECORDS = whole_tt:extracted:macro_auto:tt whole_ss_cold:extracted:macro_auto:ss_cold \
+	whole_ff_hot:extracted:macro_auto:ff_hot whole_light_tt:extracted:macro_light:tt \
+	gates_tt:gates:macro_auto:tt gates_light_tt:gates:macro_light:tt \
+	five_tt:five:macro_auto:tt five_light_tt:five:macro_light:tt
+.PHONY: macro_corners
+macro_corners: $(TOP) $(MACRO) $(GATES)
+	rm -rf build/macro_corners && mkdir -p build/macro_corners
+	printf '%s\n' $(MACRO_RECORDS) | tr ':' ' ' | xargs -P$(JOBS) -L1 sh -c \
+	  'config=benches/macro_records.toml; [ $$1 = extracted ] || config=benches/macro_$$1.toml; \
+	   /usr/bin/time -f "%U" -o build/macro_corners/$$0.cpu signoff sim $$config $$2 --corner $$3 \
+	     --out build/macro_corners/$$0 > build/macro_corners/$$0.log 2>&1; true'
+	python3 oramp/macro_records.py build/macro_corners --runs $(MACRO_RECORDS) \
+	  --share whole_tt gates_tt --share whole_light_tt gates_light_tt \
+	  --share gates_tt five_tt --share gates_light_tt five_light_tt | tee build/macro_corners/table.md
+
 # device stress: regulated at 40 uA (the regulation_fast deck) and without load at ff_hot and
 # at ss, -40 C, 1.98 V, and with the loop open at ff_hot; two runs at a time, then one table
 STRESS_RUNS = "regulation_fast ff_hot" "stress_idle ff_hot" "stress_open ff_hot" \

@@ -9,7 +9,7 @@ oramp whole macro in automatic mode at 40 uA and 20 MHz
 * its flip-flops start from a known state rather than a metastable one
 .ic v(vout)=4.5
 
-* inner net of the pump, named as in its drawn cell; the flat macro may name it otherwise
+* inner net of the pump, named as in its schematic
 * the boost capacitor's midpoint has no dc path, so its charge is set here: half way between nb and plb;
 * the other pump nodes are left free, as they reached their rest levels within 0.5 us of enable in the
 * tt run with five blocks extracted and the controller as kit cells
@@ -19,7 +19,9 @@ oramp whole macro in automatic mode at 40 uA and 20 MHz
 set num_threads=1
 option numdgt=12
 save v(vout) v(mode) i(vsup)
-tran 0.5n 8u
+* a 0.25 ns step: at 0.5 ns the flat macro's mean at tt moved by up to 36 mV between two small
+* wiring changes, and the first 0.4 us went without a firing
+tran 0.25n 8u
 let vout = v(vout)
 let mode = v(mode)
 let idd = -i(vsup)

@@ -7,7 +7,7 @@ oramp whole macro at 4 uA and 2.5 MHz
 * its flip-flops start from a known state rather than a metastable one
 .ic v(vout)=4.5
 
-* inner nets of the pump, named as in its drawn cell; the flat macro may name them otherwise
+* inner nets of the pump, named as in its schematic
 * n2, n3 and nb are set too, because at 4 uA the pump fires only every few microseconds
 * the boost capacitor's midpoint has no dc path, so its charge is set here: half way between nb and plb
 .ic v(xdut.xpump.n2)=4.1 v(xdut.xpump.n3)=4.1 v(xdut.xpump.nb)=5.5
@@ -17,7 +17,8 @@ oramp whole macro at 4 uA and 2.5 MHz
 set num_threads=1
 option numdgt=12
 save v(vout) v(mode) i(vsup)
-tran 0.5n 14u
+* the automatic-mode deck's step
+tran 0.25n 14u
 let vout = v(vout)
 let mode = v(mode)
 let idd = -i(vsup)

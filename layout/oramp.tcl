@@ -55,7 +55,7 @@ place oramp_comparator $comparator_x $comparator_y
 place oramp_divider $divider_x $divider_y h
 
 set width 766.5
-set height 416.2
+set height 421.5
 
 # plates: PL1 drops straight, the others jog on metal4 to the middle of their stage
 set plate_top [expr {$pump_y + 215.18}]
@@ -162,7 +162,7 @@ label_net FB m2 [expr {$fb_x + 0.24}] [expr {$fb_y + 20.0}]
 rect m2 [expr {$comparator_x + 31.0}] [expr {$comparator_y + 8.22}] $width [expr {$comparator_y + 8.68}]
 
 # channel above the clock generator and controller: metal4 tracks, metal3 and metal2 risers
-array set track {STROBE 320.0 FIRE 322.0 ALLOW 324.0 MODE 326.0 CLK 328.0 EN 330.0 SLOW 332.0 AUTO 334.0}
+array set track {FIRE 322.0 ALLOW 324.0 MODE 326.0 CLK 328.0 EN 330.0 SLOW 332.0 AUTO 334.0}
 proc track {net x1 x2} {
     set y $::track($net)
     rect m4 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
@@ -175,7 +175,7 @@ proc riser {net x y_from {width 0.48}} {
 
 # clock generator inputs and outputs at its top edge
 set clkgen_top [expr {$clkgen_y + 78.3}]
-foreach {net x} {CLK 3.485 EN 9.435 ALLOW 11.285 FIRE 12.885 STROBE 41.535} {
+foreach {net x} {CLK 3.485 EN 9.435 ALLOW 11.285 FIRE 12.885} {
     riser $net [expr {$clkgen_x + $x}] $clkgen_top
 }
 
@@ -219,7 +219,6 @@ foreach {net pin_x pin_width via_y riser_x} {MODE 188.21 0.66 314.0 180.0 FIRE 1
     riser $net $riser_x [expr {$via_y - 0.16}]
 }
 
-track STROBE [expr {$clkgen_x + 41.2}] 249.4
 track FIRE [expr {$clkgen_x + 12.5}] 253.4
 track ALLOW [expr {$clkgen_x + 10.9}] 194.4
 track MODE 0 180.4
@@ -227,29 +226,36 @@ track CLK 0 138.4
 track EN 0 120.4
 track SLOW 0 132.4
 track AUTO 0 126.4
-foreach net {STROBE FIRE ALLOW} {
+foreach net {FIRE ALLOW} {
     label_net $net m4 100.0 $track($net)
 }
 
-# STROBE under the capacitor's ground sheet and in below the comparator
-cuts via3 248.84 319.84 249.16 320.16
-rect m3 248.7 319.7 249.3 320.3
-cuts via2 248.86 319.86 249.14 320.14
-rect m2 248.7 319.8 635.2 320.2
-rect m2 634.8 235.8 635.2 320.2
-rect m2 634.8 235.8 [expr {$comparator_x + 0.3}] 236.2
+# STROBE and FIRE above the capacitor's top edge, away from its ground sheet: under the sheet they
+# carried 136 and 155 fF, here 96 and 112 fF
+set strobe_y 420.0
+set fire_y 418.0
+set strobe_x [expr {$clkgen_x + 41.535}]
+rect m3 [expr {$strobe_x - 0.24}] [expr {$clkgen_top - 0.3}] [expr {$strobe_x + 0.24}] [expr {$strobe_y + 0.25}]
+cuts via2 [expr {$strobe_x - 0.14}] [expr {$strobe_y - 0.14}] [expr {$strobe_x + 0.14}] [expr {$strobe_y + 0.14}]
+rect m2 [expr {$strobe_x - 0.25}] [expr {$strobe_y - 0.1}] 644.2 [expr {$strobe_y + 0.1}]
+cuts via1 643.87 [expr {$strobe_y - 0.13}] 644.13 [expr {$strobe_y + 0.13}]
+rect m1 643.8 235.7 644.2 [expr {$strobe_y + 0.25}]
+cuts via1 643.87 235.87 644.13 236.13
+rect m2 643.8 235.9 [expr {$comparator_x + 0.3}] 236.1
 cuts via2 [expr {$comparator_x - 0.14}] 235.86 [expr {$comparator_x + 0.14}] 236.14
 rect m3 [expr {$comparator_x - 0.24}] 235.7 [expr {$comparator_x + 0.24}] [expr {$comparator_y + 1.0}]
+label_net STROBE m2 400.0 $strobe_y
 
-# FIRE out of the comparator's top, round the divider and back under the capacitor
+# FIRE out of the comparator's top and round the divider, metal3 where it crosses the supply's metal2
 set fire_x [expr {$comparator_x + 7.0}]
 rect m2 [expr {$fire_x - 0.5}] [expr {$comparator_y + 43.0}] [expr {$fire_x + 0.5}] 287.7
-rect m2 [expr {$fire_x - 0.5}] 287.3 758.2 287.7
-rect m2 757.8 287.3 758.2 406.4
-rect m2 252.8 406.0 758.2 406.4
-rect m2 252.8 321.8 253.2 406.4
-cuts via2 252.86 321.86 253.14 322.14
-rect m3 252.7 321.7 253.3 322.3
+rect m2 [expr {$fire_x - 0.5}] 287.4 758.3 287.6
+cuts via2 757.86 287.36 758.14 287.64
+rect m3 757.8 287.3 758.2 [expr {$fire_y + 0.25}]
+cuts via2 757.86 [expr {$fire_y - 0.14}] 758.14 [expr {$fire_y + 0.14}]
+rect m2 252.7 [expr {$fire_y - 0.1}] 758.3 [expr {$fire_y + 0.1}]
+cuts via2 252.86 [expr {$fire_y - 0.14}] 253.14 [expr {$fire_y + 0.14}]
+rect m3 252.8 321.7 253.2 [expr {$fire_y + 0.25}]
 cuts via3 252.84 321.84 253.16 322.16
 
 # ports in the schematic's order

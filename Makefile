@@ -155,6 +155,7 @@ layout_png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_clkgen.gds doc/oramp_clkgen_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_speed.gds doc/oramp_speed_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp_cout.gds doc/oramp_cout_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/oramp.gds doc/oramp_layout.png
 
 # parasitic capacitance of the pump nodes in the extracted pump, and what the layout adds to FB
 # in the extracted divider beyond its MIM units' own, each unit extracted alone

@@ -883,3 +883,81 @@ The runs add up to 137.1 minutes against the 127.8 CPU-minutes that the
 shell counted for the whole of .ci/run, which also holds the package
 installation, ``make rtl layout`` (with the controller's flow) and the tests.
 The difference is the wall time that runs spent waiting.
+
+Top cell: the divider's tap on the capacitor's ground stack
+-----------------------------------------------------------
+
+The first top cell tapped VOUT for the divider on metal4 at the output
+capacitor's right edge, next to the divider. LVS of the whole macro failed:
+the divider's top resistor end and its feed-forward MIM landed on VSS, and
+the feed-forward MIM merged with the bottom MIM. The capacitor's metal4 along
+its right and top edges is part of its ground stack (metal3 to metal5), not
+its VOUT plate, which is open only on its left edge. The divider now taps the
+left-edge bus and runs on metal2 under the capacitor's ground sheet, and LVS
+matches.
+
+Top cell: the controller's cells in Magic's and KLayout's DRC
+-------------------------------------------------------------
+
+The routed controller passed the flow's own checks, but the whole macro's DRC
+found 12 Magic licon.8a errors, all inside the kit's clkdlybuf4s15 hold
+buffers once read from GDS, and 8 to 12 KLayout hvtp.2 errors where cells in
+facing rows left hvtp slots of 0.375 um against the 0.38 um rule. The flow
+now leaves out the clkdlybuf4s and dlygate4sd cells, and ``flow/run.py``
+closes implant slots below 0.38 um in the copied GDS. After the reroute
+KLayout found psdm.1 slots of the same kind, which the closing had filled but
+which Magic regrew from the devices when it wrote the top cell. The top cell
+now reads the controller with ``gds readonly true``, and the closing covers
+hvtp, nsdm and psdm, with no fill where the other implant lies. The logic
+bench and the reset test on the rerouted netlist still give no failure and no
+unknown output.
+
+Top cell: antenna ratios on the input pins
+------------------------------------------
+
+Magic's antenna check of the first top cell found 6 violations: metal3
+ratios of 838, 788 and 711 and metal4 ratios of 1092 and 1144 on the input
+buffers of EN, SLOW and AUTO inside the controller, against a limit of 400,
+and a metal3 ratio of 532 on a minimum gate at the clock generator's inputs.
+The long metal3 risers and metal4 tracks from the left edge end on those
+gates with no diffusion on the net. A 1 by 1 um diode_pw2nd_05v5 now sits on
+each gate's own metal3 island (EN, SLOW and AUTO at the controller, EN,
+ALLOW and FIRE at the clock generator), and the count is 0. The kit's rules
+allow a ratio of 400 plus 2200 per um\ :sup:`2` of diode.
+
+Whole macro: the simulation step
+--------------------------------
+
+The whole-macro deck first ran with the other macro benches' 0.5 ns step.
+On the flat macro at tt it gave a mean of 4.5175 V with the 1 us means
+drifting by -7.9 mV, and after STROBE and FIRE were moved above the output
+capacitor 4.5446 V, with no firing at all in the first 0.4 us. The five
+blocks with the controller as kit cells gave 4.5179 V at the same step. Over
+the same 1 to 3 us of the flat macro, steps of 0.1, 0.2 and 0.25 ns gave
+4.5091, 4.5106 and 4.5102 V, and 0.5 ns with reltol at 1e-3 4.5113 V. Over
+the whole 8 us, 0.25 ns gave 4.5108 V with a drift of -1.7 mV, and 0.5 ns
+with reltol at 1e-3 4.5123 V with a drift of -7.1 mV. The whole-macro decks
+now step at 0.25 ns, which costs about 9 CPU-minutes at tt. The cause was
+not isolated. What the flat macro and the five-block proxy add to the
+five-block benches is the controller's kit cells, whose edges last tens of
+picoseconds. The five-block benches, with the controller in d_cosim, keep
+their 0.5 ns step. Their regulation_fast mean at tt (4.5093 V, CI run of
+e015dbe) lies within 0.2 mV of the flat macro's at 0.1 ns, from a different
+deck, and no step sweep was run on them.
+
+Probes of the five blocks with the controller as kit cells at the 0.5 ns
+step had shown the drift growing to -6.2 mV with 115 fF more on STROBE, and
+to -15.0 mV with 135 fF more on FIRE as well. At 0.25 ns the same five blocks
+gave 4.5105 V and a drift of 1.6 mV, and with 115 fF more on STROBE 4.5101 V
+and 5.0 mV, so a heavier STROBE moves the drift by a few millivolts and the
+mean by less than 1 mV.
+
+Top cell: STROBE and FIRE under the ground sheet
+------------------------------------------------
+
+The first routing took STROBE and FIRE on metal2 under the output
+capacitor's ground sheet, which gave them 136 and 155 fF of wiring in the
+flat extraction, against 17 fF of STROBE and FIRE inside the comparator and
+the clock generator alone. The clock generator's STROBE driver is sized for
+about 100 fF, and the comparator's FIRE output for about 20 fF. Both now run
+above the capacitor's top edge and carry 96 and 112 fF.

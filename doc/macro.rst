@@ -1,0 +1,172 @@
+Hard macro
+==========
+
+The hard macro ``oramp`` is one top cell, 766.5 by 421.5 um (0.3231 mm\ :sup:`2`),
+drawn by ``layout/oramp.tcl``. It places the five drawn blocks and the routed
+speed controller and draws their wiring, straps, antenna diodes and a
+substrate guard ring. ``make layout`` writes build/layout/oramp.gds and the
+LEF abstract build/layout/oramp.lef, and ``make layout_png`` its picture.
+
+.. figure:: oramp_layout.png
+
+   The top cell. Left: the pump, with the clock generator on its plate
+   pins and the controller beside it. Middle: the output capacitor. Right:
+   the divider above the comparator, inside their guard ring.
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Cell
+     - Origin (um)
+     - Placement
+   * - oramp_pump
+     - 4, 4
+     - left, on the substrate bus, plate pins at its top edge
+   * - oramp_cout
+     - 256, 4
+     - beside the pump, its metal4 VOUT bus on its left edge facing the pump
+   * - oramp_clkgen
+     - 30, 233
+     - 12 um above the pump, its plate drivers facing the pump's plate pins
+   * - oramp_speed
+     - 150, 233
+     - beside the clock generator, the flow's 80 by 80 um die
+   * - oramp_comparator
+     - 697, 240 (bottom centre)
+     - right of the output capacitor, far from the plates
+   * - oramp_divider
+     - 756, 292, mirrored
+     - above the comparator, mirrored so that FB leaves it next to the
+       comparator's FB input
+
+The drawn blocks and the controller's die take 0.238 mm\ :sup:`2`, and the
+top cell 0.323 mm\ :sup:`2`, within the budget of about 0.33 mm\ :sup:`2`.
+
+Ports
+-----
+
+Every port is labelled on metal at the cell boundary, in the order of the
+schematic (``cells/oramp.spice``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 20 58
+
+   * - Port
+     - Layer
+     - Edge
+     - Position (um)
+   * - VDD
+     - met3
+     - left
+     - strap x 0 to 3.5, pin y 100 to 110
+   * - VSS
+     - met3
+     - bottom
+     - x 700 to 740, y 0 to 3.5
+   * - VOUT
+     - met4
+     - bottom
+     - x 247 to 255, between the pump and the output capacitor
+   * - CLK
+     - met4
+     - left
+     - y 328
+   * - VREF
+     - met2
+     - right
+     - y 248.45, straight from the comparator's VREF input
+   * - EN
+     - met4
+     - left
+     - y 330
+   * - SLOW
+     - met4
+     - left
+     - y 332
+   * - AUTO
+     - met4
+     - left
+     - y 334
+   * - MODE
+     - met4
+     - left
+     - y 326
+
+The LEF abstract (Magic's ``lef write -hide``) gives the size, the pins on
+their metal and one obstruction over the rest of each layer. signoff's lef
+check reads it.
+
+Wiring
+------
+
+Plates. PL1 drops straight from the clock generator to the middle of its
+stage on metal3. PL2, PL3 and PLB jog on metal4 tracks 2 um wide between the
+pump and the clock generator, each landing on its own stage's plate pin.
+
+Channel. Above the clock generator and the controller, metal4 tracks carry
+CLK, EN, SLOW, AUTO and MODE from the left edge, ALLOW from the controller to
+the clock generator, and FIRE to both. The controller's inputs at its left
+edge are reached on metal3 risers in the gap between the two cells, and its
+outputs at its top edge fan out on metal3.
+
+STROBE and FIRE run to the comparator on metal2 above the output capacitor's
+top edge. Under the capacitor's ground sheet the first routing gave them 136
+and 155 fF of wiring, against 96 and 112 fF above it (flat extraction,
+capacitance only). STROBE descends on metal1 beside the capacitor and enters
+the comparator from below, so it never passes FB or VREF. FIRE leaves the
+comparator's top, goes round the divider's far side and returns above the
+capacitor.
+
+Output. The pump's VOUT strap reaches the capacitor's metal4 bus on its left
+edge, which is also the VOUT pin. The divider taps the same bus: the
+capacitor's metal4 is open only on its left edge, because its metal4 along
+the other edges belongs to its ground stack. The tap runs under the
+capacitor's ground sheet on metal2.
+
+Supply. A metal3 strap up the left edge feeds the pump, the clock
+generator (at its lower VDD rail) and the controller (metal5 to its VDD
+strap). A metal2 run under the capacitor's ground sheet feeds the
+comparator.
+
+Ground. The pump's tap ring and the capacitor's metal1 ring and metal3 sheet
+sit on a substrate bus of metal1 and metal3 along the bottom edge, which
+ends in the VSS pin. The clock generator's VSS rail and the controller's VSS
+strap join the pump's tap ring. The comparator and the divider have a strap
+of their own on metal1 down the right side to the VSS pin, so that the pump's
+return current does not flow under the divider's foot. A p-tap guard ring
+surrounds the comparator and the divider.
+
+Antenna diodes. The input pins' long metal3 and metal4 runs end on minimum
+gates, so a 1 by 1 um diode (diode_pw2nd_05v5) sits on each gate's own
+metal3 island: EN, SLOW and AUTO at the controller, and EN, ALLOW and FIRE
+at the clock generator. The schematic carries the same six diodes.
+
+Controller
+----------
+
+The top cell reads the controller's GDS read-only, so that Magic writes it
+back as the flow drew it rather than regrowing its implants from the
+devices. Two changes to the controller's build keep the whole macro clean
+in Magic's and KLayout's DRC:
+
+* The flow does not use the kit's clkdlybuf4s and dlygate4sd cells, which
+  Magic's rules flag (licon.8a) once they are read from GDS. Hold is fixed
+  with plain buffers.
+* Cells in facing rows leave hvtp, nsdm and psdm slots of 0.375 um, under
+  the kit's 0.38 um spacing. ``flow/run.py`` closes them by half the
+  spacing when it copies the GDS out, except where the other implant lies.
+
+What the extraction leaves out
+------------------------------
+
+The extraction is capacitance only, flat, with one substrate node. It holds
+no strap resistance and no substrate coupling, so the separate ground strap
+of the comparator and divider is a layout measure that no simulation checks.
+Magic couples nets only within its side halo of 8 um, so a zero coupling
+says that two nets are apart, not that they are shielded. Pocket leakage to
+the substrate is left out, as in every drawn block.

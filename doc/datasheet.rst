@@ -264,7 +264,9 @@ run`` in the CI run of commit e015dbe on a clean clone.
      - model_capacity, CI, model
 
 The supply current leaves out the controller, which draws no current inside
-d_cosim. The flow's estimate for it is given beside it.
+d_cosim. The flow's estimate for it is given beside it. The whole extracted
+macro, with the controller as its routed kit cells, draws 69.0 uA at 4 uA and
+2.5 MHz at tt (make macro_corners at 90d5808, doc/macro.rst).
 
 Typical curves
 --------------
@@ -350,7 +352,32 @@ generator driving the extracted pump overlaps its plates by 0.227 to 0.464
 ns and never lets both plates of a pair fall low. The extracted output
 capacitor gives 524, 466 and 585 pF from VOUT to VSS, of which 4.2, 4.8 and
 3.8 % lies outside the MIM models. The speed controller is placed and routed
-by the stock OpenROAD flow (below). No top cell joins the blocks yet.
+by the stock OpenROAD flow (below).
+
+Hard macro
+~~~~~~~~~~
+
+.. figure:: oramp_layout.png
+
+   The hard macro, 766.5 by 421.5 um (0.3231 mm\ :sup:`2`), drawn by
+   ``layout/oramp.tcl`` (doc/macro.rst).
+
+The top cell ``oramp`` places the five drawn blocks and the routed
+controller, with every port on metal at its boundary: VDD on metal3 on the
+left edge, VSS on metal3 and VOUT on metal4 on the bottom edge, VREF on
+metal2 on the right edge, and CLK, EN, SLOW, AUTO and MODE on metal4 on the
+left edge. ``make layout`` writes its GDS and a LEF abstract. In the
+clean-clone CI run of 025682c the whole macro passed Magic's and KLayout's
+DRC, LVS against every block's schematic with the controller as its
+gate-level netlist, and the LEF check, and Magic's antenna check counted no
+violation. Its flat extraction (capacitance only) in automatic mode at 40 uA
+and 20 MHz held a mean of 4.5108 V at tt, with its 1 us means within
+1.69 mV of the first and MODE high at the end, and drew 255.3 uA. ``make
+macro_corners`` (at 90d5808) gives 4.5054 V at ss_cold and 4.5246 V at
+ff_hot, MODE high at both, and 69.0 uA at 4 uA and 2.5 MHz at tt with the
+controller as transistors. The comparator's own STROBE wire couples 0.510 fF
+onto FB and onto VREF, 2 % over the budget of 0.5 fF (pending list), and no
+plate net comes within Magic's 8 um halo of either.
 
 Speed controller
 ~~~~~~~~~~~~~~~~
@@ -482,7 +509,11 @@ Left out and not simulated
   no periodic noise analysis, so the comparator noise above is an estimate
   from .noise of the divider and the preamplifier. The StrongARM's own noise
   is not included.
-- The controller's current, which appears only as the flow's estimate.
+- The controller's current in the five-block benches, which appears there
+  only as the flow's estimate. The whole macro's records give it with the
+  controller as transistors (doc/macro.rst).
+- The whole macro at ss_cold and ff_hot and at light load is a record (make
+  macro_corners), not a CI row.
 - The boost capacitor's midpoint has no DC path. Benches set its charge by an
   initial condition; in silicon it rests on the charge at power-up and the
   MIMs' leakage.
@@ -495,5 +526,6 @@ Left out and not simulated
   temperature and passives were run once for each block's shortest bench
   (doc/corners.rst). Mismatch was simulated for the comparator and the trip
   point of divider and comparator only.
-- Wire resistance and inductance, and the layout of the output capacitor and
-  the top cell.
+- Wire and strap resistance, inductance and substrate coupling. Every
+  extraction holds capacitance only, so the separate ground strap of the
+  comparator and divider is not checked by any simulation.

@@ -961,3 +961,26 @@ flat extraction, against 17 fF of STROBE and FIRE inside the comparator and
 the clock generator alone. The clock generator's STROBE driver is sized for
 about 100 fF, and the comparator's FIRE output for about 20 fF. Both now run
 above the capacitor's top edge and carry 96 and 112 fF.
+
+CI: the whole macro
+-------------------
+
+The whole macro's configuration runs first, on a core of its own, beside the
+rest: with six cores or more the macro's five-block configuration takes all
+but two cores and the drawn blocks' configurations and the antenna check
+share the last; with fewer, those run beside the whole macro and the
+five-block configuration follows on every core. The clean-clone CI run of
+025682c on 8 cores took 1778 s of wall time and 146.0 CPU-minutes, against
+127.8 for e015dbe. The whole macro's configuration took 880 s and 12.1
+CPU-minutes (``/usr/bin/time`` around its ``signoff run``): its DRC, LVS,
+extraction and LEF, the 8 us automatic-mode run at tt (9.1 CPU-minutes at
+the 0.25 ns step) and the coupling bench at the three corners. Magic's
+antenna check of the top cell took 3.3 CPU-minutes in the block chain. The
+rest, 133.9 CPU-minutes, stays within its 150.
+
+The five-block configuration's figures moved slightly against e015dbe,
+because the top schematic now carries the six antenna diodes and the
+controller was rerouted without delay cells: the ripple at ff_hot from 37.9
+to 38.6 mV, the worst error after enable at ff_hot from 15.1 to 16.5 mV, the
+enable overshoot at ff_hot from 2.74 to 3.33 mV and the flow's hold slack
+from 0.129 to 0.116 ns, each within its row.

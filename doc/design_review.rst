@@ -271,7 +271,15 @@ their extraction.
        to a short bench, and the drawn cells' configurations run beside the
        macro's.
      - The CI wall time in the README, and the CPU budget of the fifth
-       round (V1).
+       round (V1). The whole macro, flat with 1,334 MOSFETs of which
+       the controller's kit cells are about 1,080, was timed at tt first: 6.1
+       CPU-minutes for 8 us at the 0.5 ns step and 9.1 at the 0.25 ns step
+       that it needs (design notes, Whole macro: the simulation step). CI
+       runs it at tt over 8 us from the rest state, and ``make
+       macro_corners`` runs ss_cold, ff_hot and the supply current at 4 uA
+       and 2.5 MHz with the controller as transistors (doc/macro.rst, records
+       of 90d5808: 283.5, 255.3 and 262.0 uA at 40 uA, and 69.0 uA at 4 uA
+       and 2.5 MHz at tt, no run failed).
    * - B5
      - major
      - A planned over-voltage limit has no reference that can hold it: a
@@ -319,6 +327,47 @@ their extraction.
      - .ci/run; the per-run table of the CI run of e015dbe in the design
        notes (the longest run, enable at ss_cold, 8.96 minutes against its
        40).
+   * - V4
+     - major
+     - The whole-macro row runs in pin-fast mode, where the controller only
+       passes ALLOW high, so a routed controller stuck in slow mode still
+       passes over a short window.
+     - signoff/oramp_macro.toml runs the whole extracted macro in automatic
+       mode at 40 uA and 20 MHz from the rest state, the controller leaving
+       reset at the start, with rows at tt on the mean, the drift of its
+       1 us means within 10 mV and MODE high at the end, and the supply
+       current printed.
+     - The CI run of 025682c: 4.5108 V, -1.69 mV, MODE 1 and 255.3 uA at tt.
+       ``make macro_corners`` at 90d5808: 4.5054 V, -0.92 mV, MODE 1 at
+       ss_cold and 4.5246 V, 1.92 mV, MODE 1 at ff_hot.
+   * - V5
+     - major
+     - Capacitance-only extraction has one substrate node and no strap
+       resistance, so a drop under the divider's foot from the pump's return
+       current would move the output unseen.
+     - The comparator and the divider have their own metal1 strap to the VSS
+       pin, apart from the substrate bus that carries the pump's, the
+       capacitor's and the clock generator's return, and a p-tap guard ring.
+       doc/macro.rst says that strap resistance and substrate coupling are
+       not in the extraction.
+     - ``layout/oramp.tcl`` (quiet ground); LVS of the whole macro in the CI
+       run of 025682c. No simulation checks the strap, as the extraction
+       cannot show it.
+   * - V6
+     - major
+     - The planned FB coupling figure reads zero by construction, and VREF,
+       behind 10 kOhm and 1 pF, is the more exposed input.
+     - The coupling bench of signoff/oramp_macro.toml prints the capacitance
+       from FB and from VREF to PL1, PL2, PL3, PLB, STROBE, FIRE and CLK with
+       the trip shift of a full-swing edge, with rows at the 0.5 fF budget.
+       ``make macro_corners`` runs the whole-macro decks on the five blocks
+       joined by the schematic too.
+     - The CI run of 025682c: FB and VREF each 0.510 fF from STROBE, both
+       over the budget and in the pending list (the comparator's own
+       crossing, 0.508 fF alone), FB 0.047 fF from FIRE, and 0 from every
+       other net. ``make macro_corners`` at 90d5808: the whole macro's mean
+       less that of the same five blocks with the controller as kit cells,
+       +0.28 mV at 40 uA and -3.49 mV at 4 uA, at tt.
    * - V7
      - major
      - Nothing simulated the routed controller: the logic bench ran on the
@@ -329,6 +378,22 @@ their extraction.
        after the cells' unit delays.
      - The logic_gates_bench and logic_gates_reset rows in CI (run of
        e015dbe): no failure and no unknown output.
+   * - V8
+     - major
+     - signoff runs no antenna rules, and the placed macro has long VOUT, FB,
+       VREF and STROBE wires ending on small gates.
+     - ``make antenna`` runs Magic's antenna check on the top cell after its
+       extraction and fails on a non-zero count or a run that did not
+       finish. Six violations on the input nets of the first top cell were
+       fixed with antenna diodes (design notes).
+     - ``make antenna`` in the CI run of 025682c: 0 violations.
+   * - V9
+     - minor
+     - The whole-macro configuration would have run last in .ci/run's chain.
+     - It starts first, on a core of its own, and .ci/run prints its own
+       wall and CPU time beside the whole run's.
+     - The CI run of 025682c: the whole macro's configuration took 880 s of
+       wall time and 12.1 CPU-minutes.
    * - V10
      - major
      - The flow bench empties build/flow during sign-off, so a layout that
@@ -339,3 +404,10 @@ their extraction.
        gate-level netlist there.
      - .ci/run's ``make rtl layout`` on a clean clone, then the flow bench
        and logic_gates in the same sign-off (run of e015dbe).
+   * - V11
+     - minor
+     - An area budget of about 0.25 mm\ :sup:`2` was short of the drawn
+       cells and the controller's die, which already take 0.23.
+     - The budget is about 0.33 mm\ :sup:`2`.
+     - ``make layout``: the top cell is 766.5 by 421.5 um, 0.3231
+       mm\ :sup:`2`.

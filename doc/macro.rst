@@ -161,6 +161,197 @@ in Magic's and KLayout's DRC:
   the kit's 0.38 um spacing. ``flow/run.py`` closes them by half the
   spacing when it copies the GDS out, except where the other implant lies.
 
+Sign-off
+--------
+
+``signoff/oramp_macro.toml`` lists the top cell alone, with its own layout,
+so that its extraction is flat and holds every child. Its schematic is every
+block's own file, with the controller as the gate-level netlist of kit cells
+that ``flow/gate_netlist.py`` writes from the flow's final Verilog. The cells
+file of its macro run reads "oramp, extracted by Magic". In the clean-clone
+CI run of 025682c it passed Magic's and KLayout's DRC, LVS (its extraction
+holds 1,334 MOSFETs, 332 MIM units, 96 resistor segments and 6 diodes), the
+LEF check and the lock, and
+ended SIGNOFF OPEN on the two coupling rows below. It took 880 s of wall time
+and 12.1 CPU-minutes. ``make antenna`` counted 0 violations in the same run.
+
+The macro run starts from the rest state (the output at 4.5 V and the boost
+capacitor's midpoint set), with EN low until 0.11 us so that the controller's
+flip-flops leave reset from a known state, and runs 8 us in automatic mode at
+40 uA and 20 MHz with a 0.25 ns step. Its figures are taken over whole firing
+periods from 2 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Row (tt)
+     - Limit
+     - CI run of 025682c
+   * - mean output
+     - 4.32 to 4.68 V
+     - 4.5108 V
+   * - largest departure of a 1 us mean from the first
+     - within 10 mV
+     - -1.69 mV
+   * - MODE at the end
+     - high
+     - high
+   * - supply current (printed, no limit)
+     -
+     - 255.3 uA
+
+Coupling onto FB and VREF
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The coupling bench reads the flat extraction and sums the capacitance from FB
+and from VREF to each switching net. The trip shift is a full edge of VDD
+shared onto the node's whole capacitance in the extraction (15.87 pF on FB,
+most of it the divider's MIMs, and 1.02 pF on VREF with the bench's 1 pF),
+and moves the output by 45/12 of it. It leaves out the comparator's gate
+capacitance, so it reads high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 19 19 20 20
+
+   * - Aggressor
+     - FB (fF)
+     - FB shift, tt (mV)
+     - VREF (fF)
+     - VREF shift, tt (mV)
+   * - PL1, PL2, PL3, PLB
+     - 0
+     - 0
+     - 0
+     - 0
+   * - STROBE
+     - 0.510
+     - 0.058
+     - 0.510
+     - 0.904
+   * - FIRE
+     - 0.047
+     - 0.005
+     - 0
+     - 0
+   * - CLK
+     - 0
+     - 0
+     - 0
+     - 0
+
+Both STROBE figures come from the comparator itself, where STROBE rises on
+metal3 across the FB and VREF input wires (0.508 fF each in the comparator's
+own extraction). They are 2 % over the 0.5 fF budget, and both rows stand in
+the pending list. The crossing is the same on both inputs, and the
+simulations carry it, since the comparator has been extracted in every macro
+bench since it was drawn.
+
+Records
+-------
+
+``make macro_corners`` runs the whole macro at ss_cold and ff_hot, its supply
+current at 4 uA and 2.5 MHz (SLOW high, 14 us) at tt, and the same two decks
+at tt on the five extracted blocks joined by ``cells/oramp.spice``, once with
+the controller as its kit cells (``benches/macro_gates.toml``, no wiring of
+its own) and once in d_cosim (``benches/macro_five.toml``). It ran at
+90d5808, whose circuits and layout are those of the CI run above, and no run
+failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 12 12 12 10 12 8
+
+   * - View
+     - Deck
+     - Corner
+     - Mean (V)
+     - Drift (mV)
+     - MODE
+     - Supply (uA)
+     - CPU (s)
+   * - whole macro
+     - 40 uA, auto
+     - tt
+     - 4.5108
+     - -1.69
+     - 1
+     - 255.3
+     - 542
+   * - whole macro
+     - 40 uA, auto
+     - ss_cold
+     - 4.5054
+     - -0.92
+     - 1
+     - 283.5
+     - 599
+   * - whole macro
+     - 40 uA, auto
+     - ff_hot
+     - 4.5246
+     - 1.92
+     - 1
+     - 262.0
+     - 537
+   * - whole macro
+     - 4 uA, slow
+     - tt
+     - 4.5132
+     -
+     - 0
+     - 69.0
+     - 926
+   * - five blocks, controller as kit cells
+     - 40 uA, auto
+     - tt
+     - 4.5105
+     - 1.57
+     - 1
+     - 237.9
+     - 485
+   * - five blocks, controller as kit cells
+     - 4 uA, slow
+     - tt
+     - 4.5167
+     -
+     - 0
+     - 55.0
+     - 750
+   * - five blocks, controller in d_cosim
+     - 40 uA, auto
+     - tt
+     - 4.5095
+     - 0.83
+     - 1
+     - 220.4
+     - 128
+   * - five blocks, controller in d_cosim
+     - 4 uA, slow
+     - tt
+     - 4.5111
+     -
+     - 0
+     - 44.9
+     - 175
+
+The top level's own share is the whole macro less the five blocks with the
+controller as kit cells: +0.28 mV and +17.4 uA at 40 uA, and -3.49 mV and
++14.0 uA at 4 uA. The extra current flows into capacitance that only the
+extraction holds: the controller's routed wiring and the top-level nets that
+switch every cycle. STROBE alone carries 79 fF more than in the five blocks,
+about 2.8 uA at 1.8 V and 20 MHz; the rest was not split further. The
+controller as kit cells rather than in d_cosim adds +1.01 mV and +17.4 uA at
+40 uA, and +5.60 mV and +10.1 uA at 4 uA.
+
+The supply current at 4 uA and 2.5 MHz with the controller as transistors is
+therefore 69.0 uA at tt, against the specification's 80 uA. The
+specification's row is measured by regulation_slow with the controller in
+d_cosim (44.9 uA), to which the flow's power report adds an estimate of
+16.8 uA for the controller, 61.7 uA in all. The whole macro's figure is the
+first measured one; it was run at tt only.
+
 What the extraction leaves out
 ------------------------------
 

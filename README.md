@@ -13,7 +13,9 @@ deep n-well pocket on its stage's input node. A res_high_po divider taps the out
 at 1.2 V, and a clocked comparator decides every 20 MHz cycle whether the pump
 fires or skips. In slow mode a SystemVerilog speed controller allows one cycle
 in eight (2.5 MHz); the speed is set by the SLOW pin or, with AUTO, by the
-controller from the rate of firings.
+controller from the rate of firings. The blocks are joined in one top cell,
+`oramp`, 766.5 by 421.5 um (0.323 mm^2), with every port on metal at its
+boundary and a LEF abstract (doc/macro.rst).
 
 ```
              VDD                                                       VOUT
@@ -28,9 +30,10 @@ controller from the rate of firings.
 ## Results
 
 Figures from `signoff run` in one run of `.ci/run` on a clean clone of commit
-e015dbe, with an empty HOME, on 8 cores: 1416 s of wall time and 127.8 min
-of CPU time (user and system, children included). In every bench of the
-macro, and in the model's block runs, five blocks are their Magic extractions
+025682c, with an empty HOME, on 8 cores: 1778 s of wall time and 146.0 min
+of CPU time (user and system, children included), 12.1 min of it the whole
+macro's configuration. In every bench of the macro with its blocks joined by
+the schematic (signoff/oramp.toml), and in the model's block runs, five blocks are their Magic extractions
 (capacitance only): the pump, the clock generator, the comparator, the
 divider and the output capacitor. The cells file of each macro run, at each
 corner, holds those five, each "extracted by Magic". The speed controller
@@ -41,27 +44,27 @@ cap high). The reference manual of the macro is doc/datasheet.rst.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| mean output, 40 uA, 20 MHz | 4.32 to 4.68 V | 4.5093 V | 4.5033 V | 4.5153 V | regulation_fast |
-| mean output, 4 uA, 2.5 MHz | 4.32 to 4.68 V | 4.5119 V | 4.5054 V | 4.5184 V | regulation_slow |
-| ripple, 40 uA, 20 MHz | at most 150 mV | 28.1 mV | 17.6 mV | 37.9 mV | regulation_fast |
+| mean output, 40 uA, 20 MHz | 4.32 to 4.68 V | 4.5093 V | 4.5033 V | 4.5154 V | regulation_fast |
+| mean output, 4 uA, 2.5 MHz | 4.32 to 4.68 V | 4.5119 V | 4.5053 V | 4.5184 V | regulation_slow |
+| ripple, 40 uA, 20 MHz | at most 150 mV | 28.1 mV | 17.6 mV | 38.6 mV | regulation_fast |
 | enable to within 2 %, 40 uA | at most 15 us | 5.64 us | 7.79 us | 4.24 us | enable |
-| mean shift under 100 mV supply square | at most 30 mV | 0.73 mV | 1.15 mV | 0.68 mV | supply_ripple |
+| mean shift under 100 mV supply square | at most 30 mV | 0.74 mV | 1.15 mV | 0.82 mV | supply_ripple |
 | comparator offset sigma, 40 samples (extracted comparator and divider) | at most 4 mV | 0.882 mV | | | comparator_offset |
 | supply current, 2.5 MHz, 4 uA | at most 80 uA | 44.9 uA | | | regulation_slow |
-| worst mean error after enable, fast then slow | at most 180 mV | 11.1 mV | 5.6 mV | 15.1 mV | enable |
+| worst mean error after enable, fast then slow | at most 180 mV | 11.0 mV | 5.6 mV | 16.5 mV | enable |
 | efficiency, 40 uA, 20 MHz (stretch) | at least 40 % | 45.6 % | | | regulation_fast |
 | ripple at tt (stretch) | at most 75 mV | 28.1 mV | | | regulation_fast |
-| model against transistors, mean at 40 uA | at most 40 mV | 0.44 mV | 0.49 mV | 0.11 mV | model |
+| model against transistors, mean at 40 uA | at most 40 mV | 0.44 mV | 0.49 mV | 0.02 mV | model |
 | controller testbench failures (RTL, Icarus) | 0 | 0 | | | logic |
 | unknown outputs after reset (RTL, Icarus) | 0 | 0 | | | logic |
 | flow violations, sky130_fd_sc_hd | 0 | 0 | | | flow |
-| worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 14.29 ns, 0.129 ns | | | flow |
+| worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 14.46 ns, 0.116 ns | | | flow |
 
 The project's own rows, in the same run:
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| enable overshoot above the fast phase's final mean | at most 20 mV | 1.94 mV | 1.21 mV | 2.74 mV | enable |
+| enable overshoot above the fast phase's final mean | at most 20 mV | 1.95 mV | 1.22 mV | 3.33 mV | enable |
 | firing density, 40 uA, 20 MHz | at most 0.6 | 0.148 | 0.285 | 0.094 | regulation_fast |
 | automatic mode at 40 uA, final mode and changes after 8 us | fast, at most 1 | fast, 0 | fast, 0 | fast, 0 | auto_heavy |
 | automatic mode at 4 uA after 40 uA in fast mode, final mode and changes after 10 us | slow, at most 1 | slow, 0 | slow, 0 | slow, 0 | enable |
@@ -126,8 +129,9 @@ build/layout, because the flow bench empties build/flow during sign-off.
 `flow/gate_netlist.py` types out its gate-level netlist of kit cells as a
 SPICE subcircuit with the ports of cells/oramp_speed.spice, for the LVS of a
 top cell. The self-checking testbench and the reset test run on the routed
-netlist with the kit's cell models in Icarus (logic_gates, above). The
-controller is not yet placed in a top cell.
+netlist with the kit's cell models in Icarus (logic_gates, above). The top
+cell places its GDS beside the clock generator, and the whole macro's
+configuration simulates it as transistors (below).
 
 `make node_cap` (run at commit 7bb37c2, the same divider) gives 22.4 fF of
 wiring on FB in the extracted divider beyond its MIM units' own capacitance,
@@ -152,6 +156,40 @@ most of it in the clock pins of the flops and the clock tree. Pocket leakage
 to the substrate is left out of every extracted figure, because Magic extracts
 no deep n-well diode; the schematic gives 3.8 nA for the four pockets at
 ff_hot (doc/layout.rst). The other drawn blocks have no deep n-well.
+
+### Whole macro
+
+`signoff/oramp_macro.toml` signs off the top cell as one flat extraction
+(capacitance only) with the controller as its routed kit cells. In the
+clean-clone CI run of 025682c it passed Magic's and KLayout's DRC, LVS, the
+LEF check and the lock, and ended SIGNOFF OPEN on its two coupling rows,
+which stand in the pending list. It ran first, on a core of its own, and took
+880 s of wall time and 12.1 CPU-minutes. Magic's antenna check of the top
+cell (`make antenna`, the project's own, in the same run) counted 0
+violations. These are the figures that come from the whole extracted macro;
+every other figure above comes from the five extracted blocks joined by the
+schematic.
+
+| row | limit | tt | bench |
+|---|---|---|---|
+| mean output, automatic mode, 40 uA, 20 MHz | 4.32 to 4.68 V | 4.5108 V | macro_auto |
+| largest departure of a 1 us mean from the first | within 10 mV | -1.69 mV | macro_auto |
+| MODE at the end | high | high | macro_auto |
+| supply current (printed) | | 255.3 uA | macro_auto |
+| capacitance from FB to a switching net (STROBE) | at most 0.5 fF | 0.510 fF (pending) | coupling |
+| capacitance from VREF to a switching net (STROBE) | at most 0.5 fF | 0.510 fF (pending) | coupling |
+
+Both couplings are the comparator's own STROBE wire crossing its two input
+wires (0.508 fF each in its own extraction); no plate net comes within
+Magic's 8 um halo of FB or VREF. `make macro_corners` (run at 90d5808, the
+same circuits) gives 4.5054 V, -0.92 mV and MODE high at ss_cold and
+4.5246 V, 1.92 mV and MODE high at ff_hot, and the first measured supply
+current at 4 uA and 2.5 MHz with the controller as transistors: 69.0 uA at
+tt, against the 80 uA of the specification and the 61.7 uA that the
+five-block bench and the flow's estimate add up to. doc/macro.rst has the
+floorplan, the ports and these records.
+
+![hard macro layout](doc/oramp_layout.png)
 
 ### Planted faults
 
@@ -183,9 +221,12 @@ Records made outside CI, each with its run named in its page:
 | model: automatic mode under load steps and at fixed loads | `make mode_switch` | doc/model.rst |
 | automatic mode through load steps, ss_cold and ff_hot | `make load_step` | doc/datasheet.rst |
 | comparator offset histogram, 40 samples | `make offset_histogram` | doc/datasheet.rst |
+| whole macro at ss_cold and ff_hot, light-load current, five-block comparisons | `make macro_corners` | doc/macro.rst |
+| coupling onto FB and VREF in the flat extraction | `make coupling` | doc/macro.rst |
 
-These records were made before the front end was drawn, with the pump as the
-only extracted block, and were not run again with five extracted blocks.
+These records, but the last two, were made before the front end was drawn,
+with the pump as the only extracted block, and were not run again with five
+extracted blocks.
 
 With the loop open (VREF at VDD in the bench, no load) at ff_hot, the output
 capacitor reaches 7.36 V, the third flying capacitor 5.84 V and the divider's
@@ -201,6 +242,8 @@ last line is its verdict, and only SIGNOFF PASS is signed off. Rows and parts
 that are not met or not built yet stand in `signoff/pending`, which CI prints.
 In the run above `signoff run signoff/oramp.toml` ends SIGNOFF OPEN, because
 the half-array fault is not caught, and every row passes.
+`signoff run signoff/oramp_macro.toml` ends SIGNOFF OPEN on its two coupling
+rows, and every drawn block's configuration ends SIGNOFF PASS.
 
 ## Use
 
@@ -217,26 +260,29 @@ time on one core, most of it the 46 us enable run. The tests:
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it
 installs its packages, builds the RTL, the layouts and the generated
 netlists, runs the tests, runs `signoff run` on each configuration in
-`signoff/` and prints the pending list, each run's minutes and its own CPU
-and wall time. It never starts more runs than `nproc` gives cores. With six
-cores or more the macro's configuration takes all but one and the drawn
-blocks' configurations run one after another on the last; with fewer, each
-configuration takes every core in turn. The run above took 1416 s of wall
-time and 127.8 min of CPU time on 8 cores; the design notes give each run's
-minutes (CI: two cores). Everything but the whole-macro configuration still
-to come is held to 150 CPU-minutes, so that a 2-core machine can finish
-within the 120 minutes that a landing allows. A clean-clone run of aa04234
-held to two cores (`taskset -c 0,1`, so that `nproc` gives 2) printed the
-same values table in 4055 s of wall time and 127.3 min of CPU time.
+`signoff/` and Magic's antenna check of the top cell (`make antenna`), and
+prints the pending list, each run's minutes and its own CPU and wall time,
+with the whole macro's beside them. It never starts more runs than `nproc`
+gives cores. The whole macro's configuration starts first, on a core of its
+own. With six cores or more the macro's five-block configuration takes all
+but two cores, and the drawn blocks' configurations and the antenna check run
+one after another on the last; with fewer, those run beside the whole macro,
+and the five-block configuration then takes every core. The run above took
+1778 s of wall time and 146.0 min of CPU time on 8 cores, of which the whole
+macro's configuration took 880 s and 12.1 min; the design notes give each
+run's minutes (CI: the whole macro). The budget is 150 CPU-minutes for
+everything but the whole macro and 30 for it, so that a 2-core machine can
+finish within the 120 minutes that a landing allows.
 
 `make logic` compiles and runs the speed controller's self-checking
 testbench and its reset test in Icarus, and `make flow` takes the controller
 through the stock OpenROAD flow for sky130_fd_sc_hd (build/flow, about a
 minute on two threads). Other targets run one bench at one
-corner (`make regulation_fast CORNER=ss_cold`), draw the five drawn blocks
+corner (`make regulation_fast CORNER=ss_cold`), draw the five drawn blocks and the top cell
 (`make layout`, into build/layout, and `make layout_png` for their pictures)
 and make the records in the table above. Every target that simulates the
-macro builds the layouts first. `make layout` also routes the controller in
+macro builds the layouts first. `make layout` also writes the top cell and
+its LEF abstract (build/layout/oramp.gds and oramp.lef), and routes the controller in
 build/layout_flow, when its RTL, flow configuration or constraints are newer
 than its GDS, and writes its GDS, final Verilog and gate-level SPICE netlist
 into build/layout. `make logic_gates` runs the testbench and the reset test
@@ -255,7 +301,7 @@ The sweeps run `JOBS` ngspice runs at once (2 unless set).
 | oramp_divider | 33 over 12 segments of res_high_po (3.3 over 1.2 MOhm) with MIM feed-forward and a trim unit for FB's own load; drawn by layout/oramp_divider.tcl |
 | oramp_cout | 500 pF as 138 stacked pairs of cap_mim_m3_1 and cap_mim_m3_2; drawn by layout/oramp_cout.tcl |
 | oramp_speed | rtl/oramp_speed.sv (divide by eight, pin or automatic speed) in Icarus through d_cosim, between sky130_fd_sc_hd buffers; routed by the stock flow into build/layout |
-| oramp | top level |
+| oramp | top cell: the blocks placed and wired, antenna diodes on the input nets, guard ring round the comparator and divider; drawn by layout/oramp.tcl |
 
 The divider and output capacitor netlists are typed out by
 `cells/gen_passives.py`, the divider's from `cells/oramp_divider.counts`,
@@ -285,10 +331,13 @@ controller and its testbenches, flow/ the controller's OpenROAD
 configuration, constraints, run script and gate-level netlist writer,
 oramp/ the measurement code and the cycle model, tests/ their tests (cases/
 for the project's own inputs, faults/ for planted faults), signoff/ the
-configurations (oramp.toml for the macro, and oramp_pump, oramp_comparator,
-oramp_divider, oramp_clkgen and oramp_cout for the drawn blocks), the copies
-of the locked limits and the pending list, and doc/ the datasheet, the model
-page, the design notes, the design review, the three layout pages and the
-corners and stress pages.
+configurations (oramp.toml for the macro with its blocks joined by the
+schematic, oramp_macro.toml for the whole drawn macro, and oramp_pump,
+oramp_comparator, oramp_divider, oramp_clkgen and oramp_cout for the drawn
+blocks), the copies of the locked limits and the pending list, and doc/ the
+datasheet, the model page, the design notes, the design review, the four
+layout pages (pump, front end, output capacitor, hard macro) and the corners
+and stress pages. benches/macro_records.toml, macro_gates.toml and
+macro_five.toml hold the whole-macro records that CI does not run.
 
 The Python packages are numpy, matplotlib and pytest from PyPI.

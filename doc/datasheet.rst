@@ -142,7 +142,7 @@ clock generator, the comparator, the divider and the output capacitor are
 their Magic extractions (capacitance only), and the controller runs as RTL in
 Icarus through d_cosim. The column "origin" says so for each row, where
 "extracted" means those five blocks. Figures marked CI come from ``signoff
-run`` in the CI run of commit e015dbe on a clean clone.
+run`` in the CI run of commit 025682c on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -158,19 +158,19 @@ run`` in the CI run of commit e015dbe on a clean clone.
      - 4.32 to 4.68 V
      - 4.5093 V
      - 4.5033 V
-     - 4.5153 V
+     - 4.5154 V
      - regulation_fast, CI, extracted
    * - mean output, 4 uA, slow
      - 4.32 to 4.68 V
      - 4.5119 V
-     - 4.5054 V
+     - 4.5053 V
      - 4.5184 V
      - regulation_slow, CI, extracted
    * - ripple, 40 uA, fast
      - at most 150 mV p-p
      - 28.1 mV
      - 17.6 mV
-     - 37.9 mV
+     - 38.6 mV
      - regulation_fast, CI, extracted
    * - step of one firing, 40 uA, fast
      -
@@ -186,15 +186,15 @@ run`` in the CI run of commit e015dbe on a clean clone.
      - enable, CI, extracted
    * - overshoot after enable, above the fast phase's final mean
      - at most 20 mV
-     - 1.94 mV
-     - 1.21 mV
-     - 2.74 mV
+     - 1.95 mV
+     - 1.22 mV
+     - 3.33 mV
      - enable, CI, extracted
    * - mean shift, 100 mV 10 MHz square on VDD
      - at most 30 mV
-     - 0.73 mV
+     - 0.74 mV
      - 1.15 mV
-     - 0.68 mV
+     - 0.82 mV
      - supply_ripple, CI, extracted
    * - supply current, 4 uA, slow, 1.8 V, 27 C
      - at most 80 uA
@@ -204,7 +204,7 @@ run`` in the CI run of commit e015dbe on a clean clone.
      - regulation_slow, CI, extracted
    * - controller current, estimate, fast and slow
      -
-     - 17.2 uA, 16.8 uA
+     - 17.3 uA, 16.9 uA
      -
      -
      - flow, CI, the flow's power report
@@ -254,7 +254,7 @@ run`` in the CI run of commit e015dbe on a clean clone.
      - at most 40 mV
      - 0.44 mV
      - 0.49 mV
-     - 0.11 mV
+     - 0.02 mV
      - model, CI, model and extracted
    * - pump capacity into 4.50 V, every cycle
      - at least 48 uA
@@ -343,7 +343,7 @@ Layout
 Five blocks are drawn: the pump, the comparator, the divider, the clock
 generator and the output capacitor. Each passes Magic's and KLayout's DRC and
 LVS against its schematic in its own configuration, and holds its own rows
-there on its extraction (CI run of e015dbe). With the plates clocked every cycle by the
+there on its extraction (CI run of 025682c). With the plates clocked every cycle by the
 clock generator and 40 uA drawn, the extracted pump gives 6.080, 5.275 and
 6.910 V at tt, ss_cold and ff_hot against at least 4.55 V. The divider's dc
 tap ratio is within 0.001 % of 12/45 at every corner, and its tap follows a
@@ -412,25 +412,25 @@ and ff at -40 C and 1.95 V, with a 5 % derate.
      - ``flow/config.mk``
    * - cells from synthesis
      - 73
-     - ``make layout``, clean clone of f83aa18
+     - ``make layout`` in the CI run of 025682c
    * - cells in the final netlist (flip-flops)
      - 91 (24)
      - same
    * - tap and fill cells
-     - 46 and 365
+     - 46 and 368
      - same
-   * - cell area with taps
-     - 1 075 um\ :sup:`2` (31.5 % utilization)
+   * - design area
+     - 1 030 um\ :sup:`2` (30 % utilization)
      - same
    * - flow run time in ``make layout``
-     - 57 s on two threads
+     - 60 s on two threads
      - same
    * - violations, setup and hold slack
-     - 0, 14.29 ns, 0.129 ns
-     - flow, CI run of e015dbe
+     - 0, 14.46 ns, 0.116 ns
+     - flow, CI run of 025682c
    * - gate-level bench failures
      - 0
-     - logic_gates, CI run of e015dbe
+     - logic_gates, CI run of 025682c
    * - unknown outputs after reset, gate level
      - 0
      - same

@@ -984,3 +984,21 @@ controller was rerouted without delay cells: the ripple at ff_hot from 37.9
 to 38.6 mV, the worst error after enable at ff_hot from 15.1 to 16.5 mV, the
 enable overshoot at ff_hot from 2.74 to 3.33 mV and the flow's hold slack
 from 0.129 to 0.116 ns, each within its row.
+
+Whole macro: a planted controller fault that missed its wiring
+--------------------------------------------------------------
+
+A planted fault was tried on the whole macro: a patch that held the
+controller's MODE at the slow level in automatic mode, rebuilt with ``make
+layout`` and run on the macro_mode row (``signoff run --release``, as a
+release-only fault). Its first run stopped on the ``.ic`` of the boost
+capacitor's midpoint, because in a patched copy only nets labelled in the top
+cell keep their names; the top cell now labels that net (xpump_nbm). The
+second run failed the row (MODE 0, mean 3.28 V), but for a wrong reason. The
+patched RTL synthesised to a much smaller controller, the flow placed its pins
+elsewhere on the die, and the top cell, which wires the controller at its
+pins' drawn positions, no longer reached them. The operating point failed
+with a singular matrix at MODE, and the output started from 0.1 V. The fault
+was removed. A controller fault in the whole macro needs the controller's pins
+fixed in the flow first. The same hazard holds for any change of the RTL: the
+whole macro's LVS in CI fails if the pins move.

@@ -98,15 +98,15 @@ schematic (``cells/oramp.spice``).
      - y 326
 
 The LEF abstract (Magic's ``lef write -hide``) gives the size, the pins on
-their metal and one obstruction over the rest of each layer. signoff's lef
+their metal and obstructions over the rest of each layer. signoff's lef
 check reads it.
 
 Wiring
 ------
 
-Plates. PL1 drops straight from the clock generator to the middle of its
-stage on metal3. PL2, PL3 and PLB jog on metal4 tracks 2 um wide between the
-pump and the clock generator, each landing on its own stage's plate pin.
+Plates. PL1 drops straight from the clock generator to its plate pin on
+metal3. PL2, PL3 and PLB jog to theirs on metal4 tracks 2 um wide between the
+pump and the clock generator.
 
 Channel. Above the clock generator and the controller, metal4 tracks carry
 CLK, EN, SLOW, AUTO and MODE from the left edge, ALLOW from the controller to
@@ -141,6 +141,12 @@ of their own on metal1 down the right side to the VSS pin, so that the pump's
 return current does not flow under the divider's foot. A p-tap guard ring
 surrounds the comparator and the divider.
 
+Labels. Besides the ports, the top cell labels FB, PL1, PL2, PL3, PLB,
+STROBE, FIRE and ALLOW on its own wires, and the boost capacitor's midpoint
+(xpump_nbm) on a metal4 patch over the pump's strip, so that a bench can set
+that net's charge in a patched copy too, where only the top cell's labels
+name nets.
+
 Antenna diodes. The input pins' long metal3 and metal4 runs end on minimum
 gates, so a 1 by 1 um diode (diode_pw2nd_05v5) sits on each gate's own
 metal3 island: EN, SLOW and AUTO at the controller, and EN, ALLOW and FIRE
@@ -161,6 +167,9 @@ in Magic's and KLayout's DRC:
   the kit's 0.38 um spacing. ``flow/run.py`` closes them by half the
   spacing when it copies the GDS out, except where the other implant lies.
 
+The controller's pins keep the RTL's names (``auto_mode`` for AUTO). In the
+flat top cell they are inner nets, which LVS matches by their connections.
+
 Sign-off
 --------
 
@@ -171,8 +180,8 @@ that ``flow/gate_netlist.py`` writes from the flow's final Verilog. The cells
 file of its macro run reads "oramp, extracted by Magic". In the clean-clone
 CI run of 025682c it passed Magic's and KLayout's DRC, LVS (its extraction
 holds 1,334 MOSFETs, 332 MIM units, 96 resistor segments and 6 diodes), the
-LEF check and the lock, and
-ended SIGNOFF OPEN on the two coupling rows below. It took 880 s of wall time
+LEF check and the lock, and ended SIGNOFF OPEN on the two coupling rows
+below. It took 880 s of wall time
 and 12.1 CPU-minutes. ``make antenna`` counted 0 violations in the same run.
 
 The macro run starts from the rest state (the output at 4.5 V and the boost
@@ -349,8 +358,8 @@ The supply current at 4 uA and 2.5 MHz with the controller as transistors is
 therefore 69.0 uA at tt, against the specification's 80 uA. The
 specification's row is measured by regulation_slow with the controller in
 d_cosim (44.9 uA), to which the flow's power report adds an estimate of
-16.8 uA for the controller, 61.7 uA in all. The whole macro's figure is the
-first measured one; it was run at tt only.
+16.9 uA for the controller (CI run of 025682c), 61.8 uA in all. The whole
+macro's figure is the first measured one; it was run at tt only.
 
 What the extraction leaves out
 ------------------------------

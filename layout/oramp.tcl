@@ -71,6 +71,11 @@ foreach {net pin_x track_y pump_at} {PL2 64.985 229.0 99.0 PL3 91.935 225.5 174.
 }
 label_net PL1 m3 45.635 [expr {$plate_top + 5.0}]
 
+# the boost capacitor's midpoint, on the metal4 strip between its two units, so that a bench
+# can set its charge in a patched copy too, where only nets labelled here keep their names
+rect m4 [expr {$pump_x + 238.4}] [expr {$pump_y + 57.4}] [expr {$pump_x + 239.5}] [expr {$pump_y + 58.6}]
+label_net xpump_nbm m4 [expr {$pump_x + 238.96}] [expr {$pump_y + 57.98}]
+
 # output: the pump's strap to the capacitor's metal4 bus, and the pin below
 rect m2 [expr {$pump_x + 242.0}] 26.05 251.0 26.51
 cuts via2 250.3 26.14 250.58 26.42

@@ -87,7 +87,7 @@ fires 9.6, 18.4 and 6.0 times in 64 cycles at 40 uA, against the slow
 threshold of at most 4. The model's comparator noise at FB is an estimate from
 .noise of the divider and the extracted preamplifier, 163, 139 and 191 uV
 (model bench, same run). The enable transient at tt is plotted in
-doc/enable_tt.png (`make main` on a fresh clone of e015dbe, five blocks
+doc/enable_tt.png (`make main` on a fresh clone of f3766b6, five blocks
 extracted).
 
 The extracted output capacitor is about 4 % larger than its MIM models
@@ -150,8 +150,8 @@ against a budget of 50 fF.
 ![speed controller layout](doc/oramp_speed_layout.png)
 
 The controller draws no current inside d_cosim, so the supply current leaves
-out its logic. The flow's power report estimates it at 17.2 uA in fast mode
-and 16.8 uA in slow mode at 1.8 V (20 MHz clock, FIRE at a density of 0.15),
+out its logic. The flow's power report estimates it at 17.3 uA in fast mode
+and 16.9 uA in slow mode at 1.8 V (20 MHz clock, FIRE at a density of 0.15),
 most of it in the clock pins of the flops and the clock tree. Pocket leakage
 to the substrate is left out of every extracted figure, because Magic extracts
 no deep n-well diode; the schematic gives 3.8 nA for the four pockets at
@@ -185,7 +185,7 @@ Magic's 8 um halo of FB or VREF. `make macro_corners` (run at 90d5808, the
 same circuits) gives 4.5054 V, -0.92 mV and MODE high at ss_cold and
 4.5246 V, 1.92 mV and MODE high at ff_hot, and the first measured supply
 current at 4 uA and 2.5 MHz with the controller as transistors: 69.0 uA at
-tt, against the 80 uA of the specification and the 61.7 uA that the
+tt, against the 80 uA of the specification and the 61.8 uA that the
 five-block bench and the flow's estimate add up to. doc/macro.rst has the
 floorplan, the ports and these records.
 
@@ -252,8 +252,9 @@ MODE in `doc/enable_tt.png`:
 
     python3 -m pip install -r requirements.txt && make main
 
-On a fresh clone of e015dbe with an empty HOME it took 7 min 57 s of wall
-time on one core, most of it the 46 us enable run. The tests:
+On a fresh clone of f3766b6 with an empty HOME it took 10 min 49 s of wall
+time, most of it the 46 us enable run, beside other runs on the same
+machine. The tests:
 
     python3 -m pip install -r requirements.txt && make test
 

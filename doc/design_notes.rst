@@ -976,7 +976,14 @@ CPU-minutes (``/usr/bin/time`` around its ``signoff run``): its DRC, LVS,
 extraction and LEF, the 8 us automatic-mode run at tt (9.1 CPU-minutes at
 the 0.25 ns step) and the coupling bench at the three corners. Magic's
 antenna check of the top cell took 3.3 CPU-minutes in the block chain. The
-rest, 133.9 CPU-minutes, stays within its 150.
+rest, 133.9 CPU-minutes, stays within its 150. A clean-clone run of f3766b6
+(the same circuits) held to two cores with ``taskset -c 0,1`` printed the
+same values tables in 5130 s of wall time and 160.1 CPU-minutes. There the
+whole macro took 983 s and 16.4 CPU-minutes on its core while the drawn
+blocks and the antenna check ran on the other, and the five-block
+configuration followed with two jobs. The same work costs more CPU time on
+two cores of this machine than on eight (146.0 minutes), which is within the
+machine's spread and under the 180 of the whole budget.
 
 The five-block configuration's figures moved slightly against e015dbe,
 because the top schematic now carries the six antenna diodes and the

@@ -393,7 +393,9 @@ their extraction.
      - It starts first, on a core of its own, and .ci/run prints its own
        wall and CPU time beside the whole run's.
      - The CI run of 025682c: the whole macro's configuration took 880 s of
-       wall time and 12.1 CPU-minutes.
+       wall time and 12.1 CPU-minutes on 8 cores; a clean-clone run of
+       f3766b6 on two cores: 983 s and 16.4 CPU-minutes, and 5130 s for the
+       whole of .ci/run.
    * - V10
      - major
      - The flow bench empties build/flow during sign-off, so a layout that

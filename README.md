@@ -273,7 +273,11 @@ and the five-block configuration then takes every core. The run above took
 macro's configuration took 880 s and 12.1 min; the design notes give each
 run's minutes (CI: the whole macro). The budget is 150 CPU-minutes for
 everything but the whole macro and 30 for it, so that a 2-core machine can
-finish within the 120 minutes that a landing allows.
+finish within the 120 minutes that a landing allows. A clean-clone run of
+f3766b6 (the same circuits, with these documents in part) held to two cores
+(`taskset -c 0,1`, so that `nproc` gives 2) printed the same values tables in
+5130 s of wall time and 160.1 min of CPU time, of which the whole macro took
+983 s and 16.4 min.
 
 `make logic` compiles and runs the speed controller's self-checking
 testbench and its reset test in Icarus, and `make flow` takes the controller

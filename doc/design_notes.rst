@@ -981,9 +981,10 @@ rest, 133.9 CPU-minutes, stays within its 150. A clean-clone run of f3766b6
 same values tables in 5130 s of wall time and 160.1 CPU-minutes. There the
 whole macro took 983 s and 16.4 CPU-minutes on its core while the drawn
 blocks and the antenna check ran on the other, and the five-block
-configuration followed with two jobs. The same work costs more CPU time on
-two cores of this machine than on eight (146.0 minutes), which is within the
-machine's spread and under the 180 of the whole budget.
+configuration followed with two jobs. That run shared the machine with
+other runs on its six other cores, and it counted 14 CPU-minutes more than
+the 8-core run (146.0), 0.1 over a 160-minute aim; the cause was not looked
+into. Both stay under the 180 of the whole budget.
 
 The five-block configuration's figures moved slightly against e015dbe,
 because the top schematic now carries the six antenna diodes and the

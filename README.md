@@ -277,7 +277,7 @@ finish within the 120 minutes that a landing allows. A clean-clone run of
 f3766b6 (the same circuits, with these documents in part) held to two cores
 (`taskset -c 0,1`, so that `nproc` gives 2) printed the same values tables in
 5130 s of wall time and 160.1 min of CPU time, of which the whole macro took
-983 s and 16.4 min.
+983 s and 16.4 min, while other runs used the machine's other six cores.
 
 `make logic` compiles and runs the speed controller's self-checking
 testbench and its reset test in Icarus, and `make flow` takes the controller

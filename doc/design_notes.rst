@@ -983,8 +983,12 @@ whole macro took 983 s and 16.4 CPU-minutes on its core while the drawn
 blocks and the antenna check ran on the other, and the five-block
 configuration followed with two jobs. That run shared the machine with
 other runs on its six other cores, and it counted 14 CPU-minutes more than
-the 8-core run (146.0), 0.1 over a 160-minute aim; the cause was not looked
-into. Both stay under the 180 of the whole budget.
+the 8-core run of 025682c (146.0). A later clean-clone run of 7cfd6f3 (the
+same circuits) alone on 8 cores also took 160.7 CPU-minutes and 1773 s, the
+whole macro 15.6 of them, with the same values tables, so the CPU time of
+the same work varies from 146 to 161 minutes on this machine; the cause was
+not looked into. The rest stays within its 150 (145.1 at most) and the whole
+within 180, while the 160.7 is 0.7 over a 160-minute aim.
 
 The five-block configuration's figures moved slightly against e015dbe,
 because the top schematic now carries the six antenna diodes and the

@@ -277,7 +277,10 @@ finish within the 120 minutes that a landing allows. A clean-clone run of
 f3766b6 (the same circuits, with these documents in part) held to two cores
 (`taskset -c 0,1`, so that `nproc` gives 2) printed the same values tables in
 5130 s of wall time and 160.1 min of CPU time, of which the whole macro took
-983 s and 16.4 min, while other runs used the machine's other six cores.
+983 s and 16.4 min, while other runs used the machine's other six cores. A
+clean-clone run of 7cfd6f3 alone on 8 cores printed the same tables in 1773 s
+and 160.7 min (the whole macro 961 s and 15.6 min): the CPU time of the same
+work varies from 146 to 161 min on this machine.
 
 `make logic` compiles and runs the speed controller's self-checking
 testbench and its reset test in Icarus, and `make flow` takes the controller

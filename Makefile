@@ -171,7 +171,7 @@ node_cap: layout
 # coupling from the switching nets onto FB and VREF in the whole macro's extraction, with the
 # bench's 1 pF on VREF
 .PHONY: coupling
-coupling: build/layout/oramp.gds
+coupling: $(TOP) $(GATES)
 	signoff extract signoff/oramp_macro.toml oramp
 	python3 oramp/coupling.py build/extracted/oramp.spice --load VREF=1p
 

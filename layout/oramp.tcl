@@ -57,7 +57,7 @@ place oramp_divider $divider_x $divider_y h
 set width 766.5
 set height 421.5
 
-# plates: PL1 drops straight, the others jog on metal4 to the middle of their stage
+# plates: PL1 drops straight to its pin, the others jog to theirs on metal4
 set plate_top [expr {$pump_y + 215.18}]
 rect m3 44.635 [expr {$plate_top - 0.2}] 46.635 [expr {$clkgen_y + 0.2}]
 foreach {net pin_x track_y pump_at} {PL2 64.985 229.0 99.0 PL3 91.935 225.5 174.0 PLB 106.115 222.0 226.71} {

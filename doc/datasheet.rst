@@ -137,12 +137,13 @@ Electrical characteristics
 
 Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
 capacitors low) and ff_hot (ff, 1.98 V, 105 C, high). Every figure of the
-macro comes from a transistor-level run in ngspice in which the pump, the
-clock generator, the comparator, the divider and the output capacitor are
-their Magic extractions (capacitance only), and the controller runs as RTL in
-Icarus through d_cosim. The column "origin" says so for each row, where
-"extracted" means those five blocks. Figures marked CI come from ``signoff
-run`` in the CI run of commit 025682c on a clean clone.
+macro comes from a transistor-level run in ngspice. In the column "origin",
+"extracted" means that the pump, the clock generator, the comparator, the
+divider and the output capacitor are their Magic extractions (capacitance
+only) and the controller runs as RTL in Icarus through d_cosim, and "whole
+macro" means the flat extraction of the top cell with the controller as its
+routed kit cells. Figures marked CI come from ``signoff run`` in the CI run
+of commit 025682c on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -198,10 +199,11 @@ run`` in the CI run of commit 025682c on a clean clone.
      - supply_ripple, CI, extracted
    * - supply current, 4 uA, slow, 1.8 V, 27 C
      - at most 80 uA
-     - 44.9 uA
+     - 69.0 uA (44.9 uA)
      -
      -
-     - regulation_slow, CI, extracted
+     - macro_light of ``make macro_corners`` at 90d5808, whole macro
+       (regulation_slow, CI, extracted)
    * - controller current, estimate, fast and slow
      -
      - 17.3 uA, 16.9 uA
@@ -210,10 +212,11 @@ run`` in the CI run of commit 025682c on a clean clone.
      - flow, CI, the flow's power report
    * - efficiency, 40 uA, fast
      - at least 40 % (stretch)
-     - 45.6 %
+     - 39.4 %, below the limit (45.6 %)
      -
      -
-     - regulation_fast, CI, extracted
+     - macro_auto, CI, whole macro, automatic mode (regulation_fast, CI,
+       extracted)
    * - comparator offset sigma, 40 samples
      - at most 4 mV
      - 0.88 mV
@@ -263,10 +266,8 @@ run`` in the CI run of commit 025682c on a clean clone.
      - 421 uA
      - model_capacity, CI, model
 
-The supply current leaves out the controller, which draws no current inside
-d_cosim. The flow's estimate for it is given beside it. The whole extracted
-macro, with the controller as its routed kit cells, draws 69.0 uA at 4 uA and
-2.5 MHz at tt (make macro_corners at 90d5808, doc/macro.rst).
+The figures in parentheses come from the five-block decks, whose controller
+in d_cosim draws no current.
 
 Typical curves
 --------------
@@ -374,8 +375,7 @@ violation. Its flat extraction (capacitance only) in automatic mode at 40 uA
 and 20 MHz held a mean of 4.5108 V at tt, with its 1 us means within
 1.69 mV of the first and MODE high at the end, and drew 255.3 uA. ``make
 macro_corners`` (at 90d5808) gives 4.5054 V at ss_cold and 4.5246 V at
-ff_hot, MODE high at both, and 69.0 uA at 4 uA and 2.5 MHz at tt with the
-controller as transistors. The comparator's own STROBE wire couples 0.510 fF
+ff_hot, MODE high at both. The comparator's own STROBE wire couples 0.510 fF
 onto FB and onto VREF, 2 % over the budget of 0.5 fF (pending list), and no
 plate net comes within Magic's 8 um halo of either.
 

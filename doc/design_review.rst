@@ -413,3 +413,9 @@ their extraction.
      - The budget is about 0.33 mm\ :sup:`2`.
      - ``make layout``: the top cell is 766.5 by 421.5 um, 0.3231
        mm\ :sup:`2`.
+   * - V12
+     - minor
+     - The tables gave the supply current and efficiency of the five-block
+       deck, whose controller draws nothing in d_cosim.
+     - They give the whole macro's figures, the deck's in parentheses.
+     - macro_light (90d5808) and macro_auto (CI, 025682c).

@@ -50,15 +50,21 @@ cap high). The reference manual of the macro is doc/datasheet.rst.
 | enable to within 2 %, 40 uA | at most 15 us | 5.64 us | 7.79 us | 4.24 us | enable |
 | mean shift under 100 mV supply square | at most 30 mV | 0.74 mV | 1.15 mV | 0.82 mV | supply_ripple |
 | comparator offset sigma, 40 samples (extracted comparator and divider) | at most 4 mV | 0.882 mV | | | comparator_offset |
-| supply current, 2.5 MHz, 4 uA | at most 80 uA | 44.9 uA | | | regulation_slow |
+| supply current, 2.5 MHz, 4 uA | at most 80 uA | 69.0 uA (44.9 uA) | | | macro_light (regulation_slow) |
 | worst mean error after enable, fast then slow | at most 180 mV | 11.0 mV | 5.6 mV | 16.5 mV | enable |
-| efficiency, 40 uA, 20 MHz (stretch) | at least 40 % | 45.6 % | | | regulation_fast |
+| efficiency, 40 uA, 20 MHz (stretch) | at least 40 % | 39.4 %, below the limit (45.6 %) | | | macro_auto (regulation_fast) |
 | ripple at tt (stretch) | at most 75 mV | 28.1 mV | | | regulation_fast |
 | model against transistors, mean at 40 uA | at most 40 mV | 0.44 mV | 0.49 mV | 0.02 mV | model |
 | controller testbench failures (RTL, Icarus) | 0 | 0 | | | logic |
 | unknown outputs after reset (RTL, Icarus) | 0 | 0 | | | logic |
 | flow violations, sky130_fd_sc_hd | 0 | 0 | | | flow |
 | worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 14.46 ns, 0.116 ns | | | flow |
+
+The supply current and the efficiency are the whole extracted macro's, with
+the controller as its routed kit cells (macro_light of `make macro_corners`
+at 90d5808, and macro_auto of this run in automatic mode), and the figures in
+parentheses come from the five-block decks, whose controller in d_cosim draws
+no current.
 
 The project's own rows, in the same run:
 
@@ -149,13 +155,10 @@ against a budget of 50 fF.
 
 ![speed controller layout](doc/oramp_speed_layout.png)
 
-The controller draws no current inside d_cosim, so the supply current leaves
-out its logic. The flow's power report estimates it at 17.3 uA in fast mode
-and 16.9 uA in slow mode at 1.8 V (20 MHz clock, FIRE at a density of 0.15),
-most of it in the clock pins of the flops and the clock tree. Pocket leakage
-to the substrate is left out of every extracted figure, because Magic extracts
-no deep n-well diode; the schematic gives 3.8 nA for the four pockets at
-ff_hot (doc/layout.rst). The other drawn blocks have no deep n-well.
+Pocket leakage to the substrate is left out of every extracted figure,
+because Magic extracts no deep n-well diode; the schematic gives 3.8 nA for
+the four pockets at ff_hot (doc/layout.rst). The other drawn blocks have no
+deep n-well.
 
 ### Whole macro
 
@@ -166,9 +169,7 @@ LEF check and the lock, and ended SIGNOFF OPEN on its two coupling rows,
 which stand in the pending list. It ran first, on a core of its own, and took
 880 s of wall time and 12.1 CPU-minutes. Magic's antenna check of the top
 cell (`make antenna`, the project's own, in the same run) counted 0
-violations. These are the figures that come from the whole extracted macro;
-every other figure above comes from the five extracted blocks joined by the
-schematic.
+violations. The figures below come from the whole extracted macro.
 
 | row | limit | tt | bench |
 |---|---|---|---|
@@ -183,10 +184,7 @@ Both couplings are the comparator's own STROBE wire crossing its two input
 wires (0.508 fF each in its own extraction); no plate net comes within
 Magic's 8 um halo of FB or VREF. `make macro_corners` (run at 90d5808, the
 same circuits) gives 4.5054 V, -0.92 mV and MODE high at ss_cold and
-4.5246 V, 1.92 mV and MODE high at ff_hot, and the first measured supply
-current at 4 uA and 2.5 MHz with the controller as transistors: 69.0 uA at
-tt, against the 80 uA of the specification and the 61.8 uA that the
-five-block bench and the flow's estimate add up to. doc/macro.rst has the
+4.5246 V, 1.92 mV and MODE high at ff_hot. doc/macro.rst has the
 floorplan, the ports and these records.
 
 ![hard macro layout](doc/oramp_layout.png)
